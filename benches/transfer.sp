@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* transfer.sp  Whole-circuit raw transfer over all 2048 codes
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/pelta_core.spice
+
+* ------------------------------------------------------------ macro
+xcore vref ibias vout
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ lsb0 lsb1 lsb2 lsb3 lsbf
++ dvdd avdd 0 pelta_core
+cload vout 0 10p
+
+* ------------------------------------------------------------ supplies and references
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref  vrefsrc 0 2.5
+rref  vrefsrc vref 100
+ibias ibias 0 2u
+rbias ibias 0 10meg
+
+* ------------------------------------------------------------ decoder outputs
+* The sources replay the decoder RTL's outputs, code by code, as the sweep
+* steps through node code; kit inverters on DVDD drive the macro as on chip.
+vcode code 0 0
+.include $ROOT/build/decode/sweep.sp
+.include $ROOT/benches/drivers.inc
+* Tight tolerance: at reltol 1e-3 single operating points of the sweep land
+* 0.2 LSB off at -40 C, which reads as a false gap.
+.option method=gear reltol=1e-6
+
+.control
+option numdgt=10
+dc vcode 0 2047 1
+wrdata transfer.dat v(vout)
+.endc

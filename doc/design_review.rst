@@ -1,0 +1,86 @@
+=====================
+Pelta design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below is a failing case that they worked through by hand.
+The plan was fixed for each. A second review of the plan and the specification added R6 to R8.
+
+The table below gives each finding with its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Plain Miller compensation at tt (Cc 4 pF, GBW 2 MHz, output gm 280 uS) leaves about
+       50 deg of phase margin once parasitics are added, because of the right-half-plane zero.
+     - Serious
+     - Cascode (indirect) compensation through the folding node, class-AB output idling at
+       10 uA, folding-node pole at ten times GBW or more, Cc derived again.
+     - Loop bench (rows gain and phase_margin) at tt, slow and fast. The pole-zero run
+       (``make pz``) is recorded in the design notes.
+   * - R2
+     - A step bench of two 8 us transients leaves under 5 us for the falling step and no
+       settled tail to take the final value from.
+     - Serious
+     - Load the start code, wait 10 us, load the end code and watch 15 us. Settling is timed
+       from the clock edge that updates the decoder's outputs, the final value is the mean of
+       the last 2 us, and a window under 10 us fails the run.
+     - Step bench (row settling) at every corner, which prints each step's time and window.
+       The short-window failure is tested in the measurement's unit tests.
+   * - R3
+     - AVDD 3.6 V with DVDD 1.08 V at -40 C lies outside every locked corner, and a shifter
+       sized for the corners can stick there.
+     - Serious
+     - The shifter is sized for at least twice the needed strength ratio at that crossing,
+       with mismatch.
+     - Rows shifter_crossing and shifter_crossing_rails (slow with AVDD 3.6 V, 10 samples).
+       The sf crossing and one whole-circuit step at the slow crossing are recorded runs
+       (``make crossing``).
+   * - R4
+     - A map written at 27 C and 3.3 V and used at 85 C and 3.0 V, where MSB switch drift moves
+       neighbouring segments against each other in the overlap, reaches 2.9 LSB of DNL.
+     - Blocker
+     - MSB switches near 200 Ohm with at most 50 Ohm of drift from the trim condition to any
+       corner. The model writes the map at the trim condition and applies it at each corner.
+     - Not covered yet. The switch is sized for it (see the design notes), but the recorded
+       array run at the trim condition and the model rows inl and dnl come with the model.
+   * - R5
+     - Raw code 0 drives the output below its swing, where a linear model predicts a level the
+       buffer cannot reach, an error that says nothing of the model.
+     - Minor
+     - The 64 agreement codes are drawn with a fixed seed from the raw codes whose levels lie
+       inside 0.1 V to 1.9 V.
+     - Not covered yet. The agreement bench comes with the model.
+   * - R6
+     - INL taken against the trimmed end points adds the end codes' own trim errors. A perfect
+       string reads 0.59 LSB at code 5 against the 0.5 LSB limit.
+     - Serious
+     - The trim chooses the raw codes of codes 0 and 1023 first and places every other target
+       on the line through those two measured levels.
+     - Not built yet. The rule stands in the pending list with the model and trim rows.
+   * - R7
+     - Gain and phase margin taken at one undefined output level miss the ends of the range.
+       At 0.1 V the output NMOS has little drain voltage and the gain can fall by 20 dB.
+     - Serious
+     - The loop bench runs at VOUT 0.1, 1.0 and 1.9 V at every corner, and every level is
+       judged.
+     - Loop bench, rows gain and phase_margin.
+   * - R8
+     - The settling measure passes when the output does not step at all, or steps only part of
+       the way, since the final mean then equals the level that was never left.
+     - Serious
+     - The step bench finds the raw codes nearest 0.1 V and 1.9 V from operating points of
+       the whole circuit, and compares the settled levels before and after each step with
+       those operating points.
+     - Row step_levels (0.5 LSB) at every corner, and unit tests with a missing and a partial
+       step.

@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# stepbench.py  Full-scale step and supply ramp of the whole macro
+# ---------------------------------------------------------------------------
+"""The step bench: finds the raw codes nearest 0.1 V and 1.9 V from operating
+points of the whole macro, steps between them with the decoder running in
+Icarus, and ramps the supply. Run by signoff for each corner and sample.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import decode, settling, stimulus
+from .waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LOW, HIGH = 0.1, 1.9
+# Codes whose level lies near each target in the nominal design: segment 0
+# around code 81 and segment 7 around code 1994, with room for every corner.
+CANDIDATES = {LOW: range(49, 114), HIGH: range(1962, 2027)}
+
+# Edge numbers of the loads: start code, end code (rise), start code (fall)
+START_EDGE, RISE_EDGE, FALL_EDGE = 1, 12, 28
+STEP_STOP = 45e-6
+RAMP_STOP = 40e-6
+RAMP_TIME = 10e-6
+
+MACRO = """\
+xcore vref ibias vout
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ lsb0 lsb1 lsb2 lsb3 lsbf
++ dvdd avdd 0 pelta_core
+cload vout 0 10p
+vdvdd dvdd 0 {dvdd}
+vref  vrefsrc 0 2.5
+rref  vrefsrc vref 100
+ibias ibias 0 2u
+rbias ibias 0 10meg
+"""
+
+
+def deck(title, body, environment):
+    """A whole deck: the corner's models, the blocks, the level and the drivers."""
+    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return "\n".join([
+        title,
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".include {kit_cells}",
+        f".include {ROOT / 'spice/pelta_core.spice'}",
+        f".include {ROOT / 'benches/drivers.inc'}",
+        ".option method=gear reltol=1e-4",
+        MACRO,
+        *body,
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text):
+    """Run one deck in FOLDER; its log must show no error and no fallback operating point."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|Transient op", line)]
+    if done.returncode != 0 or problems:
+        raise RuntimeError(f"{name}: ngspice failed: {problems[:3] or done.returncode}")
+
+
+def operating_levels(folder, environment, table, codes):
+    """VOUT at the operating point of each code, from one DC sweep."""
+    # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
+    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", *decode.sweep_sources(table, codes), ".control",
+            f"dc vcode 0 {len(codes) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
+    run(folder, "levels", deck("* operating points of the step codes", body, environment))
+    sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
+    if len(levels) != len(codes) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
+        raise RuntimeError("the operating-point sweep did not cover every code")
+    return dict(zip(codes, levels))
+
+
+def transient(folder, environment, name, loads, stop, supply):
+    dvdd = float(environment["SIGNOFF_DVDD"])
+    body = [supply, *stimulus.sources(loads, stop, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
+            f"tran 10n {stop:g} 0 20n", f"wrdata {name}.dat v(vout) v(clk) v(load) v(avdd)", ".endc"]
+    run(folder, name, deck(f"* {name} of the whole macro", body, environment))
+    return read_wrdata(folder / f"{name}.dat", 4)
+
+
+def nearest_code(levels, candidates, target):
+    """The code of CANDIDATES whose level lies nearest TARGET."""
+    return min(candidates, key=lambda code: abs(levels[code] - target))
+
+
+def step_figures(time, vout, clock, load, threshold, expected, stop):
+    """Settling and level figures of each step after the first load.
+
+    EXPECTED holds (name, level before, level after) for each step, from the
+    operating points of its codes. The settled level before a step is the
+    mean over FINAL_WINDOW before its update edge; the level after it is the
+    final mean of its window.
+    """
+    updates = settling.update_edges(time, clock, load, threshold)
+    if len(updates) != len(expected) + 1:
+        raise ValueError(f"{len(updates)} output updates seen for {len(expected) + 1} loads")
+    figures, worst = [], 0.0
+    for index, (name, before, after) in enumerate(expected, 1):
+        step = updates[index]
+        end = updates[index + 1] if index + 1 < len(updates) else stop
+        settle, final = settling.settle_time(time, vout, step, end)
+        start = settling.mean_between(time, vout, step - settling.FINAL_WINDOW, step)
+        error = max(abs(start - before), abs(final - after)) / settling.LSB
+        worst = max(worst, error)
+        figures.append((name, step, end - step, settle, error))
+    return figures, worst
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    table, _ = decode.read_table(ROOT / "build/decode/table.txt")
+    vvp = ROOT / "build/decoder.vvp"
+    if not vvp.is_file():
+        raise RuntimeError(f"{vvp} is missing: run make first")
+    link = folder / "decoder.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    dvdd, lsb = float(environment["SIGNOFF_DVDD"]), settling.LSB
+
+    # Codes nearest the ends of the span
+    codes = [code for target in (LOW, HIGH) for code in CANDIDATES[target]]
+    levels = operating_levels(folder, environment, table, codes)
+    low, high = nearest_code(levels, CANDIDATES[LOW], LOW), nearest_code(levels, CANDIDATES[HIGH], HIGH)
+    for target, code in ((LOW, low), (HIGH, high)):
+        if abs(levels[code] - target) > 8 * lsb:
+            raise RuntimeError(f"no candidate code lies near {target} V: code {code} gives {levels[code]:.5f} V")
+    print(f"code_low = {low}\ncode_high = {high}")
+    print(f"level_low_v = {levels[low]:.6f}\nlevel_high_v = {levels[high]:.6f}")
+
+    # Full-scale step up and down
+    loads = [(START_EDGE, low), (RISE_EDGE, high), (FALL_EDGE, low)]
+    time, (vout, clock, load, _) = transient(folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}")
+    expected = [("rise", levels[low], levels[high]), ("fall", levels[high], levels[low])]
+    figures, worst = step_figures(time, vout, clock, load, dvdd / 2, expected, STEP_STOP)
+    for name, step, window, settle, _ in figures:
+        print(f"step_{name}_at_us = {step * 1e6:.4f}\nwindow_{name}_us = {window * 1e6:.4f}")
+        print(f"settle_{name}_us = {settle * 1e6:.4f}\nsettle_us = {settle * 1e6:.4f}")
+    print(f"level_error_lsb = {worst:.4f}")
+
+    # Supply ramp with the end code loaded
+    ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
+    time, (vout, _, _, _) = transient(folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp)
+    reach, final = settling.settle_time(time, vout, 0.0, RAMP_STOP)
+    print(f"startup_us = {reach * 1e6:.4f}\nstartup_error_lsb = {abs(final - levels[high]) / lsb:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"step bench: {error}")

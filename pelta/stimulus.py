@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# stimulus.py  Decoder clock, reset, load and code sources
+# ---------------------------------------------------------------------------
+"""Bench sources for the decoder's inputs and its co-simulation in ngspice.
+
+Every input is a DVDD-level source with real edges behind a source
+resistance, sampled by an adc_bridge into the decoder RTL that Icarus runs
+through d_cosim. The decoder's outputs leave through dac_bridges with real
+edges into the kit inverters of benches/drivers.inc.
+"""
+
+from .decode import WIDTH
+
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+EDGE = 2e-9
+RESET_RELEASE = 1.2e-6
+
+
+def edge_time(number):
+    """Time of rising clock edge NUMBER (0, 1, 2 ...), at the middle of its ramp."""
+    return FIRST_EDGE + number * PERIOD
+
+
+def pwl(points, low, high):
+    """A PWL source text that holds each logic level until the next point."""
+    words, level = ["0", f"{high if points[0][1] else low}"], points[0][1]
+    for time, value in points[1:]:
+        if value != level:
+            words += [f"{time - EDGE / 2:.9g}", f"{high if level else low}", f"{time + EDGE / 2:.9g}", f"{high if value else low}"]
+            level = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def sources(loads, stop, dvdd):
+    """Deck lines that reset the decoder and load each (edge number, code) of LOADS.
+
+    The code is set half a period before its sampling edge, LOAD is high
+    across that edge alone, and the decoder's outputs follow one edge later.
+    """
+    lines = [
+        f"vclk clk_src 0 pulse(0 {dvdd} {FIRST_EDGE - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:g})",
+        f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 1)], 0, dvdd)}",
+    ]
+    load_points, code_points = [(0, 0)], {bit: [(0, 0)] for bit in range(11)}
+    for number, code in loads:
+        sample = edge_time(number)
+        load_points += [(sample - PERIOD / 2, 1), (sample + PERIOD / 2, 0)]
+        for bit in range(11):
+            code_points[bit].append((sample - PERIOD / 2, (code >> bit) & 1))
+    lines.append(f"vload load_src 0 {pwl(load_points, 0, dvdd)}")
+    lines += [f"vcode{bit} code{bit}_src 0 {pwl(code_points[bit], 0, dvdd)}" for bit in range(11)]
+    inputs = ["clk", "rst", "load"] + [f"code{bit}" for bit in reversed(range(11))]
+    for name in inputs:
+        lines += [f"rsrc_{name} {name}_src {name} 100", f"cin_{name} {name} 0 5f"]
+    digital_in = " ".join(f"d_{name}" for name in inputs)
+    digital_out = " ".join(f"drv_{bit}" for bit in reversed(range(WIDTH)))
+    analog_out = " ".join(f"drive{bit}" for bit in reversed(range(WIDTH)))
+    lines += [
+        f"aadc [{' '.join(inputs)}] [{digital_in}] logic_in",
+        # One threshold: a band between two would pass the clock through X, and
+        # Verilog takes both 0 to X and X to 1 as rising edges.
+        f".model logic_in adc_bridge in_low={dvdd / 2:.4g} in_high={dvdd / 2:.4g}",
+        f"adecoder [{digital_in}] [{digital_out}] decoder",
+        '.model decoder d_cosim simulation="ivlng" sim_args=["./decoder.vvp"]',
+        f"adac [{digital_out}] [{analog_out}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={dvdd:.4g} t_rise=0.3n t_fall=0.3n",
+    ]
+    return lines

@@ -1,0 +1,119 @@
+* ---------------------------------------------------------------------------
+* pelta_core.spice  Pelta macro level, no logic
+* ---------------------------------------------------------------------------
+.subckt pelta_core vref ibias vout
++ msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ lsb0 lsb1 lsb2 lsb3 lsbf
++ dvdd avdd avss
+
+* ------------------------------------------------------------ level shifters
+xshift_m0  msb0  m0  mb0  dvdd avdd avss pelta_levelshift
+xshift_m1  msb1  m1  mb1  dvdd avdd avss pelta_levelshift
+xshift_m2  msb2  m2  mb2  dvdd avdd avss pelta_levelshift
+xshift_m3  msb3  m3  mb3  dvdd avdd avss pelta_levelshift
+xshift_m4  msb4  m4  mb4  dvdd avdd avss pelta_levelshift
+xshift_m5  msb5  m5  mb5  dvdd avdd avss pelta_levelshift
+xshift_m6  msb6  m6  mb6  dvdd avdd avss pelta_levelshift
+xshift_m7  msb7  m7  mb7  dvdd avdd avss pelta_levelshift
+xshift_t0  tap0  t0  tb0  dvdd avdd avss pelta_levelshift
+xshift_t1  tap1  t1  tb1  dvdd avdd avss pelta_levelshift
+xshift_t2  tap2  t2  tb2  dvdd avdd avss pelta_levelshift
+xshift_t3  tap3  t3  tb3  dvdd avdd avss pelta_levelshift
+xshift_t4  tap4  t4  tb4  dvdd avdd avss pelta_levelshift
+xshift_t5  tap5  t5  tb5  dvdd avdd avss pelta_levelshift
+xshift_t6  tap6  t6  tb6  dvdd avdd avss pelta_levelshift
+xshift_t7  tap7  t7  tb7  dvdd avdd avss pelta_levelshift
+xshift_t8  tap8  t8  tb8  dvdd avdd avss pelta_levelshift
+xshift_t9  tap9  t9  tb9  dvdd avdd avss pelta_levelshift
+xshift_t10 tap10 t10 tb10 dvdd avdd avss pelta_levelshift
+xshift_t11 tap11 t11 tb11 dvdd avdd avss pelta_levelshift
+xshift_t12 tap12 t12 tb12 dvdd avdd avss pelta_levelshift
+xshift_t13 tap13 t13 tb13 dvdd avdd avss pelta_levelshift
+xshift_t14 tap14 t14 tb14 dvdd avdd avss pelta_levelshift
+xshift_t15 tap15 t15 tb15 dvdd avdd avss pelta_levelshift
+xshift_t16 tap16 t16 tb16 dvdd avdd avss pelta_levelshift
+xshift_l0  lsb0  l0  lb0  dvdd avdd avss pelta_levelshift
+xshift_l1  lsb1  l1  lb1  dvdd avdd avss pelta_levelshift
+xshift_l2  lsb2  l2  lb2  dvdd avdd avss pelta_levelshift
+xshift_l3  lsb3  l3  lb3  dvdd avdd avss pelta_levelshift
+xshift_lf  lsbf  lf   lbf  dvdd avdd avss pelta_levelshift
+
+* ------------------------------------------------------------ string array
+xarray vref ca cb vl vh
++ m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
++ avdd avss pelta_array
+
+* ------------------------------------------------------------ interpolating buffer
+xinterp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp avdd avss pelta_interp
+xbuffer xp xm vout vbpc vbnc vabp vabn avdd avss pelta_buffer
+xbias   ibias vbp vbpc vbnc vabp vabn avdd avss pelta_bias
+
+* ------------------------------------------------------------ estimated wire loads
+* control lines run from the shifter row to the switches; 40 fF each
+xwire_m0   m0   avss cparasitic c=40f
+xwire_m1   m1   avss cparasitic c=40f
+xwire_m2   m2   avss cparasitic c=40f
+xwire_m3   m3   avss cparasitic c=40f
+xwire_m4   m4   avss cparasitic c=40f
+xwire_m5   m5   avss cparasitic c=40f
+xwire_m6   m6   avss cparasitic c=40f
+xwire_m7   m7   avss cparasitic c=40f
+xwire_mb0  mb0  avss cparasitic c=40f
+xwire_mb1  mb1  avss cparasitic c=40f
+xwire_mb2  mb2  avss cparasitic c=40f
+xwire_mb3  mb3  avss cparasitic c=40f
+xwire_mb4  mb4  avss cparasitic c=40f
+xwire_mb5  mb5  avss cparasitic c=40f
+xwire_mb6  mb6  avss cparasitic c=40f
+xwire_mb7  mb7  avss cparasitic c=40f
+xwire_t0   t0   avss cparasitic c=40f
+xwire_t1   t1   avss cparasitic c=40f
+xwire_t2   t2   avss cparasitic c=40f
+xwire_t3   t3   avss cparasitic c=40f
+xwire_t4   t4   avss cparasitic c=40f
+xwire_t5   t5   avss cparasitic c=40f
+xwire_t6   t6   avss cparasitic c=40f
+xwire_t7   t7   avss cparasitic c=40f
+xwire_t8   t8   avss cparasitic c=40f
+xwire_t9   t9   avss cparasitic c=40f
+xwire_t10  t10  avss cparasitic c=40f
+xwire_t11  t11  avss cparasitic c=40f
+xwire_t12  t12  avss cparasitic c=40f
+xwire_t13  t13  avss cparasitic c=40f
+xwire_t14  t14  avss cparasitic c=40f
+xwire_t15  t15  avss cparasitic c=40f
+xwire_t16  t16  avss cparasitic c=40f
+xwire_tb0  tb0  avss cparasitic c=40f
+xwire_tb1  tb1  avss cparasitic c=40f
+xwire_tb2  tb2  avss cparasitic c=40f
+xwire_tb3  tb3  avss cparasitic c=40f
+xwire_tb4  tb4  avss cparasitic c=40f
+xwire_tb5  tb5  avss cparasitic c=40f
+xwire_tb6  tb6  avss cparasitic c=40f
+xwire_tb7  tb7  avss cparasitic c=40f
+xwire_tb8  tb8  avss cparasitic c=40f
+xwire_tb9  tb9  avss cparasitic c=40f
+xwire_tb10 tb10 avss cparasitic c=40f
+xwire_tb11 tb11 avss cparasitic c=40f
+xwire_tb12 tb12 avss cparasitic c=40f
+xwire_tb13 tb13 avss cparasitic c=40f
+xwire_tb14 tb14 avss cparasitic c=40f
+xwire_tb15 tb15 avss cparasitic c=40f
+xwire_tb16 tb16 avss cparasitic c=40f
+xwire_l0   l0   avss cparasitic c=40f
+xwire_l1   l1   avss cparasitic c=40f
+xwire_l2   l2   avss cparasitic c=40f
+xwire_l3   l3   avss cparasitic c=40f
+xwire_lf   lf   avss cparasitic c=40f
+xwire_lb0  lb0  avss cparasitic c=40f
+xwire_lb1  lb1  avss cparasitic c=40f
+xwire_lb2  lb2  avss cparasitic c=40f
+xwire_lb3  lb3  avss cparasitic c=40f
+xwire_lbf  lbf  avss cparasitic c=40f
+* output and bias lines
+xwire_vout vout avss cparasitic c=100f
+xwire_vbp  vbp  avss cparasitic c=50f
+.ends pelta_core

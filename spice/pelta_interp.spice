@@ -1,0 +1,125 @@
+* ---------------------------------------------------------------------------
+* pelta_interp.spice  Sixteen-unit interpolating input stage
+* ---------------------------------------------------------------------------
+.subckt pelta_interp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp avdd avss
+
+* ------------------------------------------------------------ group muxes
+* high control puts the group on CB
+xma0   ca  g0  lb0 l0  avdd avss pelta_tgate
+xmb0   cb  g0  l0  lb0 avdd avss pelta_tgate
+xma1   ca  g1  lb1 l1  avdd avss pelta_tgate
+xmb1   cb  g1  l1  lb1 avdd avss pelta_tgate
+xma2   ca  g2  lb2 l2  avdd avss pelta_tgate
+xmb2   cb  g2  l2  lb2 avdd avss pelta_tgate
+xma3   ca  g3  lb3 l3  avdd avss pelta_tgate
+xmb3   cb  g3  l3  lb3 avdd avss pelta_tgate
+xmaf   ca  gf  lbf lf  avdd avss pelta_tgate
+xmbf   cb  gf  lf  lbf avdd avss pelta_tgate
+
+* ------------------------------------------------------------ unit pairs
+* tail: 0.25 uA, 192 um2 for 0.5 % current match, saturated above 0.15 V
+* pair: W/L 6 keeps 0.125 uA in weak inversion
+* well: n-well of each pair to substrate, estimated
+
+* unit 1, group g0
+xt1   s1   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs1   xp   g0   s1   s1   sg13_hv_pmos w=6u  l=1u
+xf1   xm   vout s1   s1   sg13_hv_pmos w=6u  l=1u
+xw1   s1   avss           cparasitic   c=30f
+
+* unit 2, group g1
+xt2   s2   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs2   xp   g1   s2   s2   sg13_hv_pmos w=6u  l=1u
+xf2   xm   vout s2   s2   sg13_hv_pmos w=6u  l=1u
+xw2   s2   avss           cparasitic   c=30f
+
+* unit 3, group g1
+xt3   s3   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs3   xp   g1   s3   s3   sg13_hv_pmos w=6u  l=1u
+xf3   xm   vout s3   s3   sg13_hv_pmos w=6u  l=1u
+xw3   s3   avss           cparasitic   c=30f
+
+* unit 4, group g2
+xt4   s4   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs4   xp   g2   s4   s4   sg13_hv_pmos w=6u  l=1u
+xf4   xm   vout s4   s4   sg13_hv_pmos w=6u  l=1u
+xw4   s4   avss           cparasitic   c=30f
+
+* unit 5, group g2
+xt5   s5   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs5   xp   g2   s5   s5   sg13_hv_pmos w=6u  l=1u
+xf5   xm   vout s5   s5   sg13_hv_pmos w=6u  l=1u
+xw5   s5   avss           cparasitic   c=30f
+
+* unit 6, group g2
+xt6   s6   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs6   xp   g2   s6   s6   sg13_hv_pmos w=6u  l=1u
+xf6   xm   vout s6   s6   sg13_hv_pmos w=6u  l=1u
+xw6   s6   avss           cparasitic   c=30f
+
+* unit 7, group g2
+xt7   s7   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs7   xp   g2   s7   s7   sg13_hv_pmos w=6u  l=1u
+xf7   xm   vout s7   s7   sg13_hv_pmos w=6u  l=1u
+xw7   s7   avss           cparasitic   c=30f
+
+* unit 8, group g3
+xt8   s8   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs8   xp   g3   s8   s8   sg13_hv_pmos w=6u  l=1u
+xf8   xm   vout s8   s8   sg13_hv_pmos w=6u  l=1u
+xw8   s8   avss           cparasitic   c=30f
+
+* unit 9, group g3
+xt9   s9   vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs9   xp   g3   s9   s9   sg13_hv_pmos w=6u  l=1u
+xf9   xm   vout s9   s9   sg13_hv_pmos w=6u  l=1u
+xw9   s9   avss           cparasitic   c=30f
+
+* unit 10, group g3
+xt10  s10  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs10  xp   g3   s10  s10  sg13_hv_pmos w=6u  l=1u
+xf10  xm   vout s10  s10  sg13_hv_pmos w=6u  l=1u
+xw10  s10  avss           cparasitic   c=30f
+
+* unit 11, group g3
+xt11  s11  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs11  xp   g3   s11  s11  sg13_hv_pmos w=6u  l=1u
+xf11  xm   vout s11  s11  sg13_hv_pmos w=6u  l=1u
+xw11  s11  avss           cparasitic   c=30f
+
+* unit 12, group g3
+xt12  s12  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs12  xp   g3   s12  s12  sg13_hv_pmos w=6u  l=1u
+xf12  xm   vout s12  s12  sg13_hv_pmos w=6u  l=1u
+xw12  s12  avss           cparasitic   c=30f
+
+* unit 13, group g3
+xt13  s13  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs13  xp   g3   s13  s13  sg13_hv_pmos w=6u  l=1u
+xf13  xm   vout s13  s13  sg13_hv_pmos w=6u  l=1u
+xw13  s13  avss           cparasitic   c=30f
+
+* unit 14, group g3
+xt14  s14  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs14  xp   g3   s14  s14  sg13_hv_pmos w=6u  l=1u
+xf14  xm   vout s14  s14  sg13_hv_pmos w=6u  l=1u
+xw14  s14  avss           cparasitic   c=30f
+
+* unit 15, group g3
+xt15  s15  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs15  xp   g3   s15  s15  sg13_hv_pmos w=6u  l=1u
+xf15  xm   vout s15  s15  sg13_hv_pmos w=6u  l=1u
+xw15  s15  avss           cparasitic   c=30f
+
+* unit 16, group gf
+xt16  s16  vbp  avdd avdd sg13_hv_pmos w=24u l=8u
+xs16  xp   gf   s16  s16  sg13_hv_pmos w=6u  l=1u
+xf16  xm   vout s16  s16  sg13_hv_pmos w=6u  l=1u
+xw16  s16  avss           cparasitic   c=30f
+
+* ------------------------------------------------------------ wire loads
+* summing and feedback nets run the length of the unit array
+xwxp  xp   avss           cparasitic   c=50f
+xwxm  xm   avss           cparasitic   c=50f
+xwvo  vout avss           cparasitic   c=50f
+.ends pelta_interp

@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* pelta_levelshift.spice  DVDD to AVDD level shifter
+* ---------------------------------------------------------------------------
+.subckt pelta_levelshift in out outb dvdd avdd avss
+
+* input complement on DVDD
+xinvn inb in avss avss sg13_lv_nmos w=0.74u l=0.13u  $ kit inv_1 sizes, one HV gate to drive
+xinvp inb in dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u  $ kit inv_1 sizes
+
+* pull-downs
+* At sf or ss, -40 C, DVDD 1.08 V and AVDD 3.6 V the gate has only about 0.28 V
+* of overdrive. Each pull-down then sinks 84 uA against 23 uA from a latch
+* PMOS (ratio 3.7). With latch PMOS four times as wide it still flips in
+* about 10 ns at sf, mismatch included.
+xdown  nb in  avss avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
+xdownb na inb avss avss sg13_hv_nmos w=2u l=0.45u    $ matched to xdown
+
+* latch
+xup  nb na avdd avdd sg13_hv_pmos w=0.5u l=3u        $ long and weak, 23 uA at VSG 3.6 V, sf, -40 C
+xupb na nb avdd avdd sg13_hv_pmos w=0.5u l=3u        $ matched to xup
+
+* output drivers
+xoutn  out  nb avss avss sg13_hv_nmos w=1u l=0.45u   $ 0.35 pF in 2.5 ns (10-90%) at ss, -40 C
+xoutp  out  nb avdd avdd sg13_hv_pmos w=2.5u l=0.4u  $ 2.5x nmos for equal edges
+xoutbn outb na avss avss sg13_hv_nmos w=1u l=0.45u   $ as xoutn
+xoutbp outb na avdd avdd sg13_hv_pmos w=2.5u l=0.4u  $ as xoutp
+.ends pelta_levelshift

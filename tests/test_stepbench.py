@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# test_stepbench.py  Step bench figures from synthetic waveforms
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from pelta.settling import LSB
+from pelta.stepbench import nearest_code, step_figures
+
+PERIOD = 1e-6
+STOP = 45e-6
+
+
+def waveforms(steps, taus, points=90001):
+    """Clock rising at 0.5 us + n us; a load at edges 1, 12 and 28; VOUT
+    moving to each level of STEPS one edge after its load, with time constant TAUS."""
+    time = np.linspace(0, STOP, points)
+    clock = np.where((time % PERIOD) >= PERIOD / 2, 1.2, 0.0)
+    load = np.zeros_like(time)
+    for edge in (1, 12, 28):
+        sample = 0.5e-6 + edge * PERIOD
+        load[(time > sample - PERIOD / 2) & (time < sample + PERIOD / 2)] = 1.2
+    vout = np.full_like(time, steps[0])
+    level = steps[0]
+    for edge, target, tau in zip((2, 13, 29), steps, taus):
+        update = 0.5e-6 + edge * PERIOD
+        after = time >= update
+        vout[after] = target + (level - target) * np.exp(-(time[after] - update) / tau)
+        level = target
+    return time, vout, clock, load
+
+
+def test_rise_and_fall_are_timed_apart():
+    time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6, 0.4e-6, 0.2e-6])
+    expected = [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)]
+    figures, worst = step_figures(time, vout, clock, load, 0.6, expected, STOP)
+    (rise, rise_at, rise_window, rise_settle, _), (fall, fall_at, _, fall_settle, _) = figures
+    assert (rise, fall) == ("rise", "fall")
+    assert rise_at == pytest.approx(13.5e-6, abs=1e-9) and fall_at == pytest.approx(29.5e-6, abs=1e-9)
+    assert rise_window == pytest.approx(16e-6, abs=1e-9)
+    assert rise_settle == pytest.approx(0.4e-6 * math.log(1.8 / (0.5 * LSB)), rel=0.01)
+    assert fall_settle == pytest.approx(0.2e-6 * math.log(1.8 / (0.5 * LSB)), rel=0.01)
+    assert worst < 0.05
+
+
+def test_slow_fall_is_not_hidden_by_fast_rise():
+    time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6, 0.1e-6, 0.5e-6])
+    figures, _ = step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], STOP)
+    assert figures[1][3] > 2 * figures[0][3]
+
+
+def test_missing_step_fails_the_levels():
+    time, vout, clock, load = waveforms([0.1, 0.1, 0.1], [0.1e-6] * 3)
+    figures, worst = step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], STOP)
+    assert figures[0][3] == 0.0
+    assert worst == pytest.approx(1.8 / LSB, rel=1e-3)
+
+
+def test_partial_step_fails_the_levels():
+    time, vout, clock, load = waveforms([0.1, 1.0, 0.1], [0.1e-6] * 3)
+    _, worst = step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], STOP)
+    assert worst == pytest.approx(0.9 / LSB, rel=1e-3)
+
+
+def test_missing_load_fails():
+    time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6] * 3)
+    load[time > 20e-6] = 0.0
+    with pytest.raises(ValueError, match="updates"):
+        step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], STOP)
+
+
+def test_short_last_window_fails():
+    time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6] * 3)
+    with pytest.raises(ValueError, match="under 10 us"):
+        step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], 38e-6)
+
+
+def test_nearest_code_in_both_orders():
+    levels = {10: 0.0995, 11: 0.1012, 12: 0.1030}
+    assert nearest_code(levels, [10, 11, 12], 0.1) == 10
+    assert nearest_code(levels, [12, 11, 10], 0.1) == 10
+    assert nearest_code(levels, [12, 11, 10], 0.1018) == 11
