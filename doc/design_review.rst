@@ -5,9 +5,9 @@ Pelta design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below is a failing case that they worked through by hand.
-The plan was fixed for each. A second review of the plan and the specification added R6 to R8.
+The plan was reviewed against the requirements before design work. Each finding below is a failing
+case worked through by hand from the plan's numbers, and the plan was fixed for each. A second
+review of the plan and the specification added R6 to R8.
 
 The table below gives each finding with its severity, the fix and the test or run that covers it.
 
