@@ -86,7 +86,7 @@ def operating_levels(folder, environment, table, codes):
 
 def transient(folder, environment, name, loads, stop, supply):
     dvdd = float(environment["SIGNOFF_DVDD"])
-    body = [supply, *stimulus.sources(loads, stop, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
+    body = [supply, *stimulus.sources(loads, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
             f"tran 10n {stop:g} 0 20n", f"wrdata {name}.dat v(vout) v(clk) v(load) v(avdd)", ".endc"]
     run(folder, name, deck(f"* {name} of the whole macro", body, environment))
     return read_wrdata(folder / f"{name}.dat", 4)

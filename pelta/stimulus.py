@@ -32,7 +32,7 @@ def pwl(points, low, high):
     return "pwl(" + " ".join(words) + ")"
 
 
-def sources(loads, stop, dvdd):
+def sources(loads, dvdd):
     """Deck lines that reset the decoder and load each (edge number, code) of LOADS.
 
     The code is set half a period before its sampling edge, LOAD is high
