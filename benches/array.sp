@@ -73,15 +73,15 @@ vtb16    tb16  0  {vdd}
 
 * ---------------------------------------------------------------- MSB switch alone
 * sizes as in pelta_array; on-resistance over the string range
-xron    ron_a  ron_b  avdd 0     avdd 0 pelta_tgate wn=12u wp=72u ng=4
+xron    ron_a  ron_b  avdd 0     vref 0 pelta_tgate wn=40u wp=120u ng=20
 vron_a  ron_a  0      0
 vron_b  ron_b  ron_a  -1m
 * leakage out of an off switch's string node: A8 against VL at ground, and
 * a low node against VH at A8
-xoffh   offh_a offh_b 0    avdd  avdd 0 pelta_tgate wn=12u wp=72u ng=4
+xoffh   offh_a offh_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ng=20
 voffh_a offh_a 0      2.0
 voffh_b offh_b 0      0
-xoffl   offl_a offl_b 0    avdd  avdd 0 pelta_tgate wn=12u wp=72u ng=4
+xoffl   offl_a offl_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ng=20
 voffl_a offl_a 0      0.2
 voffl_b offl_b 0      2.0
 
@@ -96,87 +96,126 @@ save v(ca) v(cb) v(vl) v(vh) v(xa.a8)
 + i(vref) i(vron_b) i(voffh_a) i(voffl_a)
 set wr_singlescale
 let vhi = @vavdd[dc]
-let drop_max = 0
-let a8_min = 10
-let iref_max = 0
 
-* ---------------------------------------------------------------- segment and tap pair loop
-let m = 0
-while m < 8
-  alter vm$&m dc = $&vhi
-  alter vmb$&m dc = 0
-  let i = 0
-  while i < 16
-    let j = i + 1
-    alter vt$&i dc = $&vhi
-    alter vtb$&i dc = 0
-    alter vt$&j dc = $&vhi
-    alter vtb$&j dc = 0
-    op
-
-    * string nodes at both ends of the segment
-    let mh = m + 1
-    let v_ah = v(xa.a$&mh)
-    if m = 0
-      let v_nl = 0
-    else
-      let v_nl = v(xa.n$&m)
+* Pass 0 reads the levels at the run's corner. Pass 1 reads them again at the
+* trim condition (27 C, AVDD 3.3 V) with the same process and mismatch draw,
+* since the production map is written there and the levels drift from it.
+let pass = 0
+while pass < 2
+  if pass = 1
+    option temp = 27
+    let vhi = 3.3
+    alter vavdd dc = 3.3
+    let m = 0
+    while m < 8
+      alter vmb$&m dc = $&vhi
+      let m = m + 1
     end
-    let drop = abs(v(vl) - v_nl)
-    if abs(v_ah - v(vh)) > drop
-      let drop = abs(v_ah - v(vh))
+    let i = 0
+    while i < 17
+      alter vtb$&i dc = $&vhi
+      let i = i + 1
     end
-    if drop > drop_max
-      let drop_max = drop
-    end
-    if v(xa.a8) < a8_min
-      let a8_min = v(xa.a8)
-    end
-    if -i(vref) > iref_max
-      let iref_max = -i(vref)
-    end
-
-    let seg = m
-    let pair = i
-    let va = v(ca)
-    let vb = v(cb)
-    wrdata array_levels.txt seg pair va vb
-    set appendwrite
-
-    alter vt$&i dc = 0
-    alter vtb$&i dc = $&vhi
-    alter vt$&j dc = 0
-    alter vtb$&j dc = $&vhi
-    let i = i + 1
+    set levels_file = array_trim.txt
+  else
+    set levels_file = array_levels.txt
   end
-  alter vm$&m dc = 0
-  alter vmb$&m dc = $&vhi
-  let m = m + 1
+  unset appendwrite
+  let drop_max = 0
+  let a8_min = 10
+  let iref_max = 0
+
+  * ---------------------------------------------------------------- segment and tap pair loop
+  let m = 0
+  while m < 8
+    alter vm$&m dc = $&vhi
+    alter vmb$&m dc = 0
+    let i = 0
+    while i < 16
+      let j = i + 1
+      alter vt$&i dc = $&vhi
+      alter vtb$&i dc = 0
+      alter vt$&j dc = $&vhi
+      alter vtb$&j dc = 0
+      op
+
+      * string nodes at both ends of the segment
+      let mh = m + 1
+      let v_ah = v(xa.a$&mh)
+      if m = 0
+        let v_nl = 0
+      else
+        let v_nl = v(xa.n$&m)
+      end
+      let drop = abs(v(vl) - v_nl)
+      if abs(v_ah - v(vh)) > drop
+        let drop = abs(v_ah - v(vh))
+      end
+      if drop > drop_max
+        let drop_max = drop
+      end
+      if v(xa.a8) < a8_min
+        let a8_min = v(xa.a8)
+      end
+      if -i(vref) > iref_max
+        let iref_max = -i(vref)
+      end
+
+      let seg = m
+      let pair = i
+      let va = v(ca)
+      let vb = v(cb)
+      wrdata $levels_file seg pair va vb
+      set appendwrite
+
+      alter vt$&i dc = 0
+      alter vtb$&i dc = $&vhi
+      alter vt$&j dc = 0
+      alter vtb$&j dc = $&vhi
+      let i = i + 1
+    end
+    alter vm$&m dc = 0
+    alter vmb$&m dc = $&vhi
+    let m = m + 1
+  end
+
+  if pass = 1
+    let trim_iref_ua = 1e6 * iref_max
+    print trim_iref_ua
+  else
+    let iref_ua = 1e6 * iref_max
+    let a8_v = a8_min
+    let msb_drop_mv = 1e3 * drop_max
+    print iref_ua a8_v msb_drop_mv
+
+    * ---------------------------------------------------------------- MSB switch figures
+    let msb_leak_na = 1e9 * vecmax(abs(i(voffh_a)))
+    if 1e9 * vecmax(abs(i(voffl_a))) > msb_leak_na
+      let msb_leak_na = 1e9 * vecmax(abs(i(voffl_a)))
+    end
+    print msb_leak_na
+
+    * Close a code for the sweep and open it after. With every switch open,
+    * VL, VH, CA and CB hang on femtoamp leakage at -40 C and the operating
+    * point fails.
+    alter vm0 dc = $&vhi
+    alter vmb0 dc = 0
+    alter vt0 dc = $&vhi
+    alter vtb0 dc = 0
+    alter vt1 dc = $&vhi
+    alter vtb1 dc = 0
+    dc vron_a 0 2.0 0.02
+    let msb_ron_ohm = vecmax(1m / abs(i(vron_b)))
+    print msb_ron_ohm
+    alter vm0 dc = 0
+    alter vmb0 dc = $&vhi
+    alter vt0 dc = 0
+    alter vtb0 dc = $&vhi
+    alter vt1 dc = 0
+    alter vtb1 dc = $&vhi
+  end
+  let pass = pass + 1
 end
-
-let iref_ua = 1e6 * iref_max
-let a8_v = a8_min
-let msb_drop_mv = 1e3 * drop_max
-print iref_ua a8_v msb_drop_mv
-
-* ---------------------------------------------------------------- MSB switch figures
-let msb_leak_na = 1e9 * vecmax(abs(i(voffh_a)))
-if 1e9 * vecmax(abs(i(voffl_a))) > msb_leak_na
-  let msb_leak_na = 1e9 * vecmax(abs(i(voffl_a)))
-end
-print msb_leak_na
-
-* Close a code again before the sweep. With every switch open, VL, VH, CA and
-* CB hang on femtoamp leakage at -40 C and the operating point fails.
-alter vm0 dc = $&vhi
-alter vmb0 dc = 0
-alter vt0 dc = $&vhi
-alter vtb0 dc = 0
-alter vt1 dc = $&vhi
-alter vtb1 dc = 0
-dc vron_a 0 2.0 0.02
-let msb_ron_ohm = vecmax(1m / abs(i(vron_b)))
-print msb_ron_ohm
 .endc
 
 .end

@@ -25,11 +25,11 @@ xa ina outa outba dvdd avdd 0 pelta_levelshift
 xb inb outb outbb dvdd avdd 0 pelta_levelshift
 
 * ---------------------------------------------------------------- loads
-* two large TG gates, plus wire
-xloada  outa  0 cparasitic c=0.3p
-xloadba outba 0 cparasitic c=0.3p
-xloadb  outb  0 cparasitic c=0.3p
-xloadbb outbb 0 cparasitic c=0.3p
+* the PMOS gates of two MSB switches (0.35 pF at ss, -40 C), plus wire
+xloada  outa  0 cparasitic c=0.35p
+xloadba outba 0 cparasitic c=0.35p
+xloadb  outb  0 cparasitic c=0.35p
+xloadbb outbb 0 cparasitic c=0.35p
 xwirea  outa  0 cparasitic c=50f
 xwireba outba 0 cparasitic c=50f
 xwireb  outb  0 cparasitic c=50f

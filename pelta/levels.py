@@ -84,3 +84,28 @@ def gap_lsb(levels, low=SPAN_LOW, high=SPAN_HIGH, lsb=LSB):
     bracket = [level for level in levels if below[-1] <= level <= above[0]]
     widest = max(upper - lower for lower, upper in zip(bracket, bracket[1:]))
     return widest / lsb
+
+
+def drift_lsb(trim, run, low=SPAN_LOW, high=SPAN_HIGH, lsb=LSB):
+    """Largest change of a raw level from TRIM to RUN, in LSB, with gain and
+    offset taken out.
+
+    TRIM and RUN hold the same codes in the same order. The codes whose trim
+    levels lie nearest LOW and HIGH fix a straight line in each transfer, and
+    every level is read as its place along that line. The change is judged
+    over the codes whose trim levels lie between the two, and scaled by the
+    trim transfer's own span between them.
+    """
+    trim, run = volts(trim), volts(run)
+    if len(trim) != len(run):
+        raise ValueError(f"{len(trim)} trim levels against {len(run)} run levels")
+    low, high, lsb = volts([low, high, lsb])
+    bottom = min(range(len(trim)), key=lambda code: abs(trim[code] - low))
+    top = min(range(len(trim)), key=lambda code: abs(trim[code] - high))
+    span, run_span = trim[top] - trim[bottom], run[top] - run[bottom]
+    if span <= 0 or run_span <= 0 or lsb <= 0:
+        raise ValueError("the levels nearest the ends of the span do not rise")
+
+    inside = [code for code in range(len(trim)) if trim[bottom] <= trim[code] <= trim[top]]
+    shifts = [(run[code] - run[bottom]) / run_span - (trim[code] - trim[bottom]) / span for code in inside]
+    return max(abs(shift) for shift in shifts) * span / lsb

@@ -119,25 +119,30 @@ xri0_1    ri0_1   ri0_2   avss rppd w=2u l=22u
 xri0_2    ri0_2   vl      avss rppd w=2u l=22u
 
 * ---------------------------------------------------------------- MSB switches
-* 190 Ohm peak at tt and a drift under 35 Ohm to slow and fast, so that the
-* 2.3 uA ISB current moves a trimmed level by under 0.1 mV. PMOS six times the
-* NMOS width because it alone conducts near A8 at AVDD 3.0 V.
-xsl0     avss vl m0 mb0 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh0     a1   vh m0 mb0 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl1     n1   vl m1 mb1 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh1     a2   vh m1 mb1 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl2     n2   vl m2 mb2 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh2     a3   vh m2 mb2 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl3     n3   vl m3 mb3 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh3     a4   vh m3 mb3 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl4     n4   vl m4 mb4 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh4     a5   vh m4 mb4 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl5     n5   vl m5 mb5 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh5     a6   vh m5 mb5 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl6     n6   vl m6 mb6 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh6     a7   vh m6 mb6 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsl7     n7   vl m7 mb7 avdd avss pelta_tgate wn=12u wp=72u ng=4
-xsh7     a8   vh m7 mb7 avdd avss pelta_tgate wn=12u wp=72u ng=4
+* The 2.26 uA ISB current flows through two closed switches, so any change of
+* their resistance or leakage since the trim condition (27 C, 3.3 V) moves
+* the levels. 40u/120u keeps the drift under 0.05 LSB at every corner with
+* AVDD 3.0 V and 3.6 V; wider PMOS leak more at 85 C than they save.
+* The n-wells sit on VREF, not AVDD. PMOS junction leakage into the string
+* nodes grows steeply with reverse bias, and at AVDD 3.6 V and 85 C it moved
+* the levels by more than the resistance did. VREF lies above every string
+* node, so the junctions stay reverse biased.
+xsl0     avss vl m0 mb0 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh0     a1   vh m0 mb0 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl1     n1   vl m1 mb1 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh1     a2   vh m1 mb1 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl2     n2   vl m2 mb2 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh2     a3   vh m2 mb2 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl3     n3   vl m3 mb3 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh3     a4   vh m3 mb3 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl4     n4   vl m4 mb4 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh4     a5   vh m4 mb4 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl5     n5   vl m5 mb5 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh5     a6   vh m5 mb5 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl6     n6   vl m6 mb6 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh6     a7   vh m6 mb6 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl7     n7   vl m7 mb7 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsh7     a8   vh m7 mb7 vref avss pelta_tgate wn=40u wp=120u ng=20
 
 * ---------------------------------------------------------------- ISB switches
 * tap size, no DC current; even taps to CA, odd taps to CB
@@ -158,46 +163,5 @@ xst13    tap13 cb t13 tb13 avdd avss pelta_tgate
 xst14    tap14 ca t14 tb14 avdd avss pelta_tgate
 xst15    tap15 cb t15 tb15 avdd avss pelta_tgate
 xst16    vh    ca t16 tb16 avdd avss pelta_tgate
-
-* ---------------------------------------------------------------- wire loads
-* VL and VH run past all eight MSB switch pairs, about 300 um each
-xwvl      vl    avss cparasitic c=50f
-xwvh      vh    avss cparasitic c=50f
-* CA and CB run the ISB string and on to the interpolator, about 250 um each
-xwca      ca    avss cparasitic c=40f
-xwcb      cb    avss cparasitic c=40f
-* straps from the MSB string to its switches
-xwn1      n1    avss cparasitic c=10f
-xwn2      n2    avss cparasitic c=10f
-xwn3      n3    avss cparasitic c=10f
-xwn4      n4    avss cparasitic c=10f
-xwn5      n5    avss cparasitic c=10f
-xwn6      n6    avss cparasitic c=10f
-xwn7      n7    avss cparasitic c=10f
-xwn8      n8    avss cparasitic c=10f
-xwa1      a1    avss cparasitic c=10f
-xwa2      a2    avss cparasitic c=10f
-xwa3      a3    avss cparasitic c=10f
-xwa4      a4    avss cparasitic c=10f
-xwa5      a5    avss cparasitic c=10f
-xwa6      a6    avss cparasitic c=10f
-xwa7      a7    avss cparasitic c=10f
-xwa8      a8    avss cparasitic c=10f
-* straps from the ISB taps to their switches
-xwt1      tap1  avss cparasitic c=5f
-xwt2      tap2  avss cparasitic c=5f
-xwt3      tap3  avss cparasitic c=5f
-xwt4      tap4  avss cparasitic c=5f
-xwt5      tap5  avss cparasitic c=5f
-xwt6      tap6  avss cparasitic c=5f
-xwt7      tap7  avss cparasitic c=5f
-xwt8      tap8  avss cparasitic c=5f
-xwt9      tap9  avss cparasitic c=5f
-xwt10     tap10 avss cparasitic c=5f
-xwt11     tap11 avss cparasitic c=5f
-xwt12     tap12 avss cparasitic c=5f
-xwt13     tap13 avss cparasitic c=5f
-xwt14     tap14 avss cparasitic c=5f
-xwt15     tap15 avss cparasitic c=5f
 
 .ends pelta_array

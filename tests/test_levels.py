@@ -168,8 +168,9 @@ def figures(output):
     return {name.strip(): float(value) for name, value in pairs}
 
 
-def run_case(tmp_path, case):
+def run_case(tmp_path, case, trim_case=None):
     shutil.copy(CASES / case, tmp_path / "array_levels.txt")
+    shutil.copy(CASES / (trim_case or case), tmp_path / "array_trim.txt")
     return post(tmp_path)
 
 
@@ -180,6 +181,38 @@ def test_post_on_ideal_string(tmp_path):
     values = figures(result.stdout)
     assert values["gap_lsb"] == pytest.approx(0.02 / 16 / LSB, abs=1e-5)
     assert values["overlap_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert values["drift_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_post_reads_drift_from_the_trim_levels(tmp_path):
+    # the run file has tap pair (3, 5) 1 mV higher than the trim file
+    trim = (CASES / "array_ideal.txt").read_text().splitlines()
+    run = []
+    for line in trim:
+        fields = line.split()
+        if float(fields[1]) == 3 and float(fields[2]) == 5:
+            fields[3] = f"{float(fields[3]) + 1e-3:.10e}"
+            fields[4] = f"{float(fields[4]) + 1e-3:.10e}"
+        run.append(" ".join(fields))
+    (tmp_path / "run_levels.txt").write_text("\n".join(run) + "\n")
+    shutil.copy(CASES / "array_ideal.txt", tmp_path / "array_trim.txt")
+    shutil.copy(tmp_path / "run_levels.txt", tmp_path / "array_levels.txt")
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["drift_lsb"] == pytest.approx(1e-3 / LSB, rel=0.02)
+
+
+def test_post_fails_without_the_trim_levels(tmp_path):
+    shutil.copy(CASES / "array_ideal.txt", tmp_path / "array_levels.txt")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "drift_lsb" not in result.stdout
+
+
+def test_post_fails_on_garbled_trim_levels(tmp_path):
+    result = run_case(tmp_path, "array_ideal.txt", "array_garbled.txt")
+    assert result.returncode != 0
+    assert "drift_lsb" not in result.stdout
 
 
 @pytest.mark.parametrize("case", [
@@ -209,5 +242,45 @@ def test_post_fails_on_empty_data(tmp_path):
 
 def test_post_fails_after_a_transient_operating_point(tmp_path):
     shutil.copy(CASES / "array_ideal.txt", tmp_path / "array_levels.txt")
+    shutil.copy(CASES / "array_ideal.txt", tmp_path / "array_trim.txt")
     (tmp_path / "run.log").write_text("Warning: Transient op started\n")
     assert post(tmp_path).returncode != 0
+
+
+# ------------------------------------------------------------ trim drift
+
+RAMP = [0.05 + 1.0e-3 * code for code in range(2048)]
+
+
+def test_gain_and_offset_are_not_drift():
+    run = [1.02 * level - 0.004 for level in RAMP]
+    assert levels.drift_lsb(RAMP, run) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-3, -0.2e-3), (-0.2e-3, 0.4e-3), (-0.4e-3, 0.2e-3)])
+def test_largest_shift_is_the_drift(first, second):
+    run = list(RAMP)
+    run[600] += first
+    run[1200] += second
+    assert levels.drift_lsb(RAMP, run) == pytest.approx(max(abs(first), abs(second)) / LSB, rel=1e-6)
+
+
+def test_shift_outside_the_span_is_not_judged():
+    run = list(RAMP)
+    run[10] += 1e-3
+    run[2000] -= 1e-3
+    assert levels.drift_lsb(RAMP, run) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_end_levels_pick_the_line():
+    # codes 50 and 1850 lie nearest 0.1 V and 1.9 V; moving one of them tilts
+    # the line, and the code halfway between reads half the shift
+    run = list(RAMP)
+    run[1850] += 0.5e-3
+    assert levels.drift_lsb(RAMP, run) == pytest.approx(0.5e-3 / LSB, rel=1e-3)
+
+
+@pytest.mark.parametrize("trim, run", [(RAMP, RAMP[:-1]), (RAMP, RAMP[::-1]), ([0.5] * 2048, RAMP), (RAMP, [0.5] * 2048), (RAMP, RAMP[:-1] + ["x"])])
+def test_drift_rejects_bad_transfers(trim, run):
+    with pytest.raises(ValueError):
+        levels.drift_lsb(trim, run)

@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 """Reads the tap levels that benches/array.sp writes and prints its figures.
 
-Each row of the data file holds a segment m, an ISB code i and the voltages
-of CA and CB, after the scale column that wrdata puts first.
+Each row of a data file holds a segment m, an ISB code i and the voltages of
+CA and CB, after the scale column that wrdata puts first. One file holds the
+levels at the run's corner, the other the same sample at the trim condition.
 """
 
 import math
@@ -15,6 +16,7 @@ from pathlib import Path
 from pelta import levels
 
 DATA = "array_levels.txt"
+TRIM = "array_trim.txt"
 LOG = "run.log"
 SEGMENTS = 8
 CODES = 16
@@ -78,13 +80,17 @@ def main():
     try:
         check_log(folder)
         taps = read_taps(Path(folder) / DATA)
-    except DataError as error:
+        trim_taps = read_taps(Path(folder) / TRIM)
+        raw = levels.raw_levels(taps[key] for key in sorted(taps))
+        trim = levels.raw_levels(trim_taps[key] for key in sorted(trim_taps))
+        drift = levels.drift_lsb(trim, raw)
+    except (DataError, ValueError) as error:
         print(f"array: {error}", file=sys.stderr)
         return 1
 
-    raw = levels.raw_levels(taps[key] for key in sorted(taps))
     print(f"gap_lsb = {levels.gap_lsb(raw):.6f}")
     print(f"overlap_mv = {1e3 * overlap(taps):.4f}")
+    print(f"drift_lsb = {drift:.6f}")
     return 0
 
 
