@@ -85,3 +85,22 @@ def settle_time(time, value, step, stop, tolerance=0.5 * LSB):
     share = (error[last] - tolerance) / (error[last] - error[last + 1])
     crossed = window_time[last] + share * (window_time[last + 1] - window_time[last])
     return float(crossed - step), final
+
+
+def overshoot(time, value, step, stop, final):
+    """Largest excursion of VALUE past FINAL in the direction of the step.
+
+    Only the part of the window after VALUE first reaches FINAL counts, so a
+    kick the wrong way at the start of the step is not an overshoot. An
+    output that approaches FINAL from one side without reaching it reads zero.
+    """
+    time, value = checked(time, value)
+    if not time[0] <= step < stop <= time[-1] * (1 + 1e-12):
+        raise ValueError(f"the window {step:.4g} s to {stop:.4g} s lies outside the waveform")
+    inside = (time >= step) & (time <= stop)
+    rising = final >= float(np.interp(step, time, value))
+    past = value[inside] - final if rising else final - value[inside]
+    reached = np.nonzero(past >= 0)[0]
+    if len(reached) == 0:
+        return 0.0
+    return float(past[reached[0]:].max())

@@ -103,7 +103,8 @@ def step_figures(time, vout, clock, load, threshold, expected, stop):
     EXPECTED holds (name, level before, level after) for each step, from the
     operating points of its codes. The settled level before a step is the
     mean over FINAL_WINDOW before its update edge; the level after it is the
-    final mean of its window.
+    final mean of its window. Each figure is (name, update time, window,
+    settling time, level error in LSB, overshoot in volts).
     """
     updates = settling.update_edges(time, clock, load, threshold)
     if len(updates) != len(expected) + 1:
@@ -116,7 +117,8 @@ def step_figures(time, vout, clock, load, threshold, expected, stop):
         start = settling.mean_between(time, vout, step - settling.FINAL_WINDOW, step)
         error = max(abs(start - before), abs(final - after)) / settling.LSB
         worst = max(worst, error)
-        figures.append((name, step, end - step, settle, error))
+        past = settling.overshoot(time, vout, step, end, final)
+        figures.append((name, step, end - step, settle, error, past))
     return figures, worst
 
 
@@ -147,9 +149,10 @@ def main():
     time, (vout, clock, load, _) = transient(folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}")
     expected = [("rise", levels[low], levels[high]), ("fall", levels[high], levels[low])]
     figures, worst = step_figures(time, vout, clock, load, dvdd / 2, expected, STEP_STOP)
-    for name, step, window, settle, _ in figures:
+    for name, step, window, settle, _, past in figures:
         print(f"step_{name}_at_us = {step * 1e6:.4f}\nwindow_{name}_us = {window * 1e6:.4f}")
         print(f"settle_{name}_us = {settle * 1e6:.4f}\nsettle_us = {settle * 1e6:.4f}")
+        print(f"overshoot_{name}_mv = {past * 1e3:.4f}\novershoot_mv = {past * 1e3:.4f}")
     print(f"level_error_lsb = {worst:.4f}")
 
     # Supply ramp with the end code loaded

@@ -112,3 +112,44 @@ def test_no_load_fails():
     time, clock, load = clock_and_load([])
     with pytest.raises(ValueError, match="never high"):
         settling.update_edges(time, clock, load, 0.6)
+
+
+# ------------------------------------------------------------ overshoot
+
+def ringing(start, final, step=5e-6, peak=0.02, stop=30e-6, points=30001):
+    """A ramp of 1 us from START to FINAL that goes PEAK past FINAL at its
+    end and decays back within 1 us."""
+    time = np.linspace(0, stop, points)
+    sign = 1.0 if final > start else -1.0
+    ramp = np.clip((time - step) / 1e-6, 0.0, 1.0)
+    value = start + (final - start) * ramp
+    after = (time > step + 1e-6) & (time < step + 2e-6)
+    value[after] += sign * peak * np.sin(np.pi * (time[after] - step - 1e-6) / 1e-6)
+    return time, value
+
+
+@pytest.mark.parametrize("start, final, peak", [(0.1, 1.9, 0.02), (1.9, 0.1, 0.084), (0.1, 1.9, 0.084), (1.9, 0.1, 0.02)])
+def test_overshoot_has_its_known_size(start, final, peak):
+    time, value = ringing(start, final, peak=peak)
+    assert settling.overshoot(time, value, 5e-6, 30e-6, final) == pytest.approx(peak, rel=0.01)
+
+
+def test_kick_against_the_step_is_not_overshoot():
+    # a fall with an 18 mV kick up before it moves and a 5 mV undershoot after
+    time, value = ringing(1.9, 0.1, peak=0.005)
+    kick = (time > 5e-6) & (time < 5.1e-6)
+    value[kick] += 0.018
+    assert settling.overshoot(time, value, 5e-6, 30e-6, 0.1) == pytest.approx(0.005, rel=0.01)
+
+
+def test_approach_from_one_side_reads_zero():
+    time, value = exponential(1.9, 0.1, 5e-6, 0.3e-6)
+    assert settling.overshoot(time, value, 5e-6, 30e-6, 0.1) == 0.0
+
+
+def test_overshoot_outside_the_waveform_fails():
+    time, value = ringing(0.1, 1.9)
+    with pytest.raises(ValueError):
+        settling.overshoot(time, value, 5e-6, 31e-6, 1.9)
+    with pytest.raises(ValueError):
+        settling.overshoot(time, np.full_like(time, np.nan), 5e-6, 30e-6, 1.9)

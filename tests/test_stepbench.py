@@ -36,13 +36,23 @@ def test_rise_and_fall_are_timed_apart():
     time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6, 0.4e-6, 0.2e-6])
     expected = [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)]
     figures, worst = step_figures(time, vout, clock, load, 0.6, expected, STOP)
-    (rise, rise_at, rise_window, rise_settle, _), (fall, fall_at, _, fall_settle, _) = figures
+    (rise, rise_at, rise_window, rise_settle, _, rise_past), (fall, fall_at, _, fall_settle, _, fall_past) = figures
     assert (rise, fall) == ("rise", "fall")
     assert rise_at == pytest.approx(13.5e-6, abs=1e-9) and fall_at == pytest.approx(29.5e-6, abs=1e-9)
     assert rise_window == pytest.approx(16e-6, abs=1e-9)
     assert rise_settle == pytest.approx(0.4e-6 * math.log(1.8 / (0.5 * LSB)), rel=0.01)
     assert fall_settle == pytest.approx(0.2e-6 * math.log(1.8 / (0.5 * LSB)), rel=0.01)
     assert worst < 0.05
+    assert rise_past == 0.0 and fall_past == 0.0
+
+
+def test_undershoot_of_the_fall_is_reported():
+    time, vout, clock, load = waveforms([0.1, 1.9, 0.1], [0.1e-6] * 3)
+    dip = (time > 30e-6) & (time < 31e-6)
+    vout[dip] -= 0.084 * np.sin(np.pi * (time[dip] - 30e-6) / 1e-6)
+    figures, _ = step_figures(time, vout, clock, load, 0.6, [("rise", 0.1, 1.9), ("fall", 1.9, 0.1)], STOP)
+    assert figures[0][5] == 0.0
+    assert figures[1][5] == pytest.approx(0.084, rel=0.01)
 
 
 def test_slow_fall_is_not_hidden_by_fast_rise():
