@@ -5,9 +5,9 @@ BUILD   := build
 PYTHON  ?= python3
 CONFIG  := signoff/pelta.toml
 
-.PHONY: all setup decoder test signoff pz crossing pending clean
+.PHONY: all setup decoder layout test signoff pz crossing pending clean
 
-all: setup decoder
+all: setup decoder layout
 
 # ------------------------------------------------------------ Python packages
 setup: $(BUILD)/.requirements
@@ -36,6 +36,22 @@ $(BUILD)/decode/table.txt: $(BUILD)/decode/dump.vvp
 $(BUILD)/decode/sweep.sp: $(BUILD)/decode/table.txt pelta/decode.py
 	$(PYTHON) -m pelta.decode $< $@
 
+# ------------------------------------------------------------ drawn array
+# Magic reports an unknown layer or a failed command in its log only, so the
+# log is searched as well as the exit code checked.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/pelta_array.gds
+
+$(BUILD)/layout/pelta_array.gds: layout/pelta_array.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/pelta_array_magic.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pelta_array.tcl \
+		< /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@! grep -i "unrecognized\|error\|couldn't\|cannot\|invalid" $(@D)/magic.log
+	@grep "^centroid" $(@D)/magic.log
+	cd $(@D) && klayout -zz -r ../../layout/extblock.py -rd source=pelta_array_magic.gds -rd target=pelta_array.gds
+
 # ------------------------------------------------------------ checks
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -48,10 +64,10 @@ signoff: all
 pz: all
 	signoff sim $(CONFIG) pz --corner tt --out $(BUILD)/signoff/record.pz
 
-# Whole-macro step with AVDD 3.6 V at the slow corner, and the shifter at sf
+# Block benches at the crossings of tools/crossings.toml and the whole-macro step
+# at the slow corner with AVDD 3.6 V, one run at a time, into build/crossing/
 crossing: all
-	signoff sim $(CONFIG) step --corner slow --at vdd=3.6 --out $(BUILD)/signoff/record.step_crossing
-	bash tools/shifter_sf.sh
+	$(PYTHON) -m pelta.crossings run
 
 pending:
 	@cat signoff/pending

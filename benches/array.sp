@@ -73,21 +73,23 @@ vtb16    tb16  0  {vdd}
 
 * ---------------------------------------------------------------- MSB switch alone
 * sizes as in pelta_array; on-resistance over the string range
-xron    ron_a  ron_b  avdd 0     vref 0 pelta_tgate wn=40u wp=120u ng=20
+xron    ron_a  ron_b  avdd 0     vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 vron_a  ron_a  0      0
 vron_b  ron_b  ron_a  -1m
 * leakage out of an off switch's string node: A8 against VL at ground, and
 * a low node against VH at A8
-xoffh   offh_a offh_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ng=20
+xoffh   offh_a offh_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 voffh_a offh_a 0      2.0
 voffh_b offh_b 0      0
-xoffl   offl_a offl_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ng=20
+xoffl   offl_a offl_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 voffl_a offl_a 0      0.2
 voffl_b offl_b 0      2.0
 
 * Start every operating point with gmin stepping. Plain Newton from the last
 * solution meets a singular matrix in the rppd string for some mismatch draws.
-.option method=gear reltol=1e-4 noopiter
+* KLU, because the extracted array's 3700 coupling capacitors fill the
+* sparse matrix: the same levels to 5 nV in a quarter of the time.
+.option method=gear reltol=1e-4 noopiter klu
 
 .control
 save v(ca) v(cb) v(vl) v(vh) v(xa.a8)

@@ -127,22 +127,22 @@ xri0_2    ri0_2   vl      avss rppd w=2u l=22u
 * nodes grows steeply with reverse bias, and at AVDD 3.6 V and 85 C it moved
 * the levels by more than the resistance did. VREF lies above every string
 * node, so the junctions stay reverse biased.
-xsl0     avss vl m0 mb0 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh0     a1   vh m0 mb0 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl1     n1   vl m1 mb1 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh1     a2   vh m1 mb1 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl2     n2   vl m2 mb2 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh2     a3   vh m2 mb2 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl3     n3   vl m3 mb3 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh3     a4   vh m3 mb3 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl4     n4   vl m4 mb4 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh4     a5   vh m4 mb4 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl5     n5   vl m5 mb5 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh5     a6   vh m5 mb5 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl6     n6   vl m6 mb6 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh6     a7   vh m6 mb6 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsl7     n7   vl m7 mb7 vref avss pelta_tgate wn=40u wp=120u ng=20
-xsh7     a8   vh m7 mb7 vref avss pelta_tgate wn=40u wp=120u ng=20
+xsl0     avss vl m0 mb0 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh0     a1   vh m0 mb0 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl1     n1   vl m1 mb1 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh1     a2   vh m1 mb1 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl2     n2   vl m2 mb2 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh2     a3   vh m2 mb2 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl3     n3   vl m3 mb3 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh3     a4   vh m3 mb3 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl4     n4   vl m4 mb4 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh4     a5   vh m4 mb4 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl5     n5   vl m5 mb5 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh5     a6   vh m5 mb5 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl6     n6   vl m6 mb6 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh6     a7   vh m6 mb6 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl7     n7   vl m7 mb7 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh7     a8   vh m7 mb7 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 
 * ---------------------------------------------------------------- ISB switches
 * tap size, no DC current; even taps to CA, odd taps to CB
