@@ -23,7 +23,7 @@ cl    out 0     10p
 
 .option method=gear reltol=1e-4
 .control
-save out i(vavdd)
+save out i(vavdd) @n.xb.xkl.nsg13_hv_nmos[ids] @n.xb.xkr.nsg13_hv_nmos[ids]
 tran 2n 21u 0 2n
 let idd = 0
 let high = 0
@@ -43,5 +43,45 @@ let fall_us = (fall - 11u)*1e6
 echo "idd_ua = $&idd_ua"
 echo "settle_rise_us = $&rise_us"
 echo "settle_fall_us = $&fall_us"
+
+* ------------------------------------------------------------ overshoot
+* largest excursion past the final level once the output has first reached it
+let first_high = 0
+let first_low = 0
+meas tran first_high when v(out)=high rise=1 from=1u
+meas tran first_low when v(out)=low fall=1 from=11u
+meas tran peak max v(out) from=$&first_high to=10.95u
+meas tran dip min v(out) from=$&first_low to=20.95u
+let overshoot_rise_mv = (peak - high)*1e3
+let overshoot_fall_mv = (low - dip)*1e3
+echo "overshoot_rise_mv = $&overshoot_rise_mv"
+echo "overshoot_fall_mv = $&overshoot_fall_mv"
+
+* ------------------------------------------------------------ folding branches
+* Least current of each folding cascode over both steps, and the time that
+* either carries less than 0.1 uA.
+let left = @n.xb.xkl.nsg13_hv_nmos[ids]
+let right = @n.xb.xkr.nsg13_hv_nmos[ids]
+meas tran left_min min left from=0.5u to=21u
+meas tran right_min min right from=0.5u to=21u
+let starved = (left lt 0.1u) + (right lt 0.1u)
+let starved = starved gt 0
+meas tran starved_s integ starved from=0.5u to=21u
+* the slew itself, from 0.3 us after each input edge until the output first
+* reaches its final level, apart from the charge that the edge couples in
+meas tran left_rise min left from=1.3u to=$&first_high
+meas tran left_fall min left from=11.3u to=$&first_low
+meas tran right_rise min right from=1.3u to=$&first_high
+meas tran right_fall min right from=11.3u to=$&first_low
+let fold_slew_min_ua = min(min(vecmin(left_rise), vecmin(left_fall)), min(vecmin(right_rise), vecmin(right_fall)))*1e6
+let fold_min_left_ua = left_min*1e6
+let fold_min_right_ua = right_min*1e6
+let fold_min_ua = min(vecmin(fold_min_left_ua), vecmin(fold_min_right_ua))
+let fold_starved_ns = starved_s*1e9
+echo "fold_min_left_ua = $&fold_min_left_ua"
+echo "fold_min_right_ua = $&fold_min_right_ua"
+echo "fold_min_ua = $&fold_min_ua"
+echo "fold_starved_ns = $&fold_starved_ns"
+echo "fold_slew_min_ua = $&fold_slew_min_ua"
 .endc
 .end

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/pelta_core.spice
 .include $ROOT/benches/drivers.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------ macro
 xcore vref ibias vout

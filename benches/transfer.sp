@@ -26,8 +26,9 @@ vcode code 0 0
 .include $ROOT/build/decode/sweep.sp
 .include $ROOT/benches/drivers.inc
 * Tight tolerance: at reltol 1e-3 single operating points of the sweep land
-* 0.2 LSB off at -40 C, which reads as a false gap.
-.option method=gear reltol=1e-6
+* 0.2 LSB off at -40 C, which reads as a false gap. KLU, because the
+* extracted array's coupling capacitors make the sparse solver slow.
+.option method=gear reltol=1e-6 klu
 
 .control
 option numdgt=10

@@ -52,7 +52,7 @@ def deck(title, body, environment):
         f".include {kit_cells}",
         f".include {ROOT / 'spice/pelta_core.spice'}",
         f".include {ROOT / 'benches/drivers.inc'}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
         MACRO,
         *body,
         ".end",
@@ -64,7 +64,7 @@ def run(folder, name, text):
     """Run one deck in FOLDER; its log must show no error and no fallback operating point."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|Transient op", line)]

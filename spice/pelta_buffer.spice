@@ -3,42 +3,45 @@
 * ---------------------------------------------------------------------------
 .subckt pelta_buffer xp xm vout vbpc vbnc vabp vabn avdd avss
 
-* ------------------------------------------------------------ top sources
-* composite sources, twice the bias leg, 2 uA a branch
-xsl   tl    vbpc  avdd  avdd sg13_hv_pmos w=4u  l=8u
-xcl   fa    vbpc  tl    avdd sg13_hv_pmos w=8u  l=1u
-xsr   tr    vbpc  avdd  avdd sg13_hv_pmos w=4u  l=8u
-xcr   ga    vbpc  tr    avdd sg13_hv_pmos w=8u  l=1u
+* ------------------------------------------------------------ local bias
+* one tail unit into a sink reference of two 1.3 um sink fingers
+xqs   vbn   vbpc  avdd  avdd sg13_hv_pmos w=24u  l=8u
+xqn   vbn   vbn   avss  avss sg13_hv_nmos w=2.6u l=4u  ng=2
+* weak diode puts the top cascode sources about 0.25 V below AVDD
+xqc   vbc   vbn   avss  avss sg13_hv_nmos w=2.6u l=4u  ng=2
+xqp   vbc   vbc   avdd  avdd sg13_hv_pmos w=1u   l=12u
 
-* ------------------------------------------------------------ floating source
-* copy of the class-AB control, keeps the two branches alike
-xfp   nm    vabp  fa    avdd sg13_hv_pmos w=8u  l=1u
-xfn   fa    vabn  nm    avss sg13_hv_nmos w=4u  l=1u
-
-* ------------------------------------------------------------ class-AB control
-* 1 uA each at idle, replicas sit in pelta_bias
-xap   gb    vabp  ga    avdd sg13_hv_pmos w=8u  l=1u
-xan   ga    vabn  gb    avss sg13_hv_nmos w=4u  l=1u
+* ------------------------------------------------------------ folding sinks
+* 20 tail units each, so a branch keeps a quarter of the tail in a full slew
+xml   xm    vbn   avss  avss sg13_hv_nmos w=52u  l=4u  ng=40
+xmr   xp    vbn   avss  avss sg13_hv_nmos w=52u  l=4u  ng=40
 
 * ------------------------------------------------------------ folding cascodes
-* replica of the bias leg at 2 uA
-xkl   nm    vbnc  xm    avss sg13_hv_nmos w=8u  l=1u
-xkr   gb    vbnc  xp    avss sg13_hv_nmos w=8u  l=1u
+* wide for a folding-node pole far above the unity-gain frequency
+xkl   pm    vbnc  xm    avss sg13_hv_nmos w=8u   l=1u
+xkr   gb    vbnc  xp    avss sg13_hv_nmos w=8u   l=1u
 
-* ------------------------------------------------------------ bottom mirror
-* 4 uA each, long for output resistance
-xml   xm    nm    avss  avss sg13_hv_nmos w=8u  l=4u
-xmr   xp    nm    avss  avss sg13_hv_nmos w=8u  l=4u
+* ------------------------------------------------------------ class-AB control
+* six fingers of the replicas in pelta_bias
+xap   gb    vabp  ga    avdd sg13_hv_pmos w=12u  l=1u  ng=6
+xan   ga    vabn  gb    avss sg13_hv_nmos w=6u   l=1u  ng=6
+
+* ------------------------------------------------------------ top mirror
+* sources at the density of the output PMOS, so the mirror gate sits near
+* the idle ga; cascodes wide for saturation margin at ff, 85 C
+xsl   tl    pm    avdd  avdd sg13_hv_pmos w=22u  l=1u
+xcl   pm    vbc   tl    avdd sg13_hv_pmos w=8u   l=1u
+xsr   tr    pm    avdd  avdd sg13_hv_pmos w=22u  l=1u
+xcr   ga    vbc   tr    avdd sg13_hv_pmos w=8u   l=1u
 
 * ------------------------------------------------------------ output stage
-* 10 uA idle, ten times the Monticelli replicas
-xop   vout  ga    avdd  avdd sg13_hv_pmos w=80u l=1u
-xon   vout  gb    avss  avss sg13_hv_nmos w=40u l=1u
+* 32 fingers of the replicas, about 10 uA idle
+xop   vout  ga    avdd  avdd sg13_hv_pmos w=73u  l=1u  ng=32
+xon   vout  gb    avss  avss sg13_hv_nmos w=36.6u l=1u ng=32
 
 * ------------------------------------------------------------ compensation
-* cascode compensation into both output-branch cascode sources, 3.2 pF in all
-xccn  vout  xp               cap_cmim     w=32.6u l=32.6u
-xccp  vout  tr               cap_cmim     w=32.6u l=32.6u
-* 1.2 pF around the output PMOS damps the cascode loop near 10 MHz
-xcm   vout  ga               cap_cmim     w=28.3u l=28.3u
+* 3.2 pF into the output-side folding node
+xccn  vout  xp                cap_cmim     w=46.2u l=46.2u
+* 1.2 pF around the output PMOS
+xcm   vout  ga                cap_cmim     w=28.3u l=28.3u
 .ends pelta_buffer
