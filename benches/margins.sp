@@ -76,5 +76,33 @@ foreach level 0.1 1.0 1.9
   echo "idle_ua = $&idle_ua"
   echo "worst device at $level V: $worstdev"
 end
+
+* ------------------------------------------------------------ AVDD current by branch
+* at VOUT 1.0 V; the branches add up to the block's AVDD current
+alter vtapa dc = 1.0
+alter vtapb dc = 1.0
+op
+let tails = 0
+let unit = 1
+while unit <= 16
+  let tails = tails + @n.xi.xt{$&unit}.nsg13_hv_pmos[ids]
+  let unit = unit + 1
+end
+let pin_ua = @n.xbias.xpin.nsg13_hv_pmos[ids]*1e6
+let tails_ua = tails*1e6
+let folding_ua = (@n.xb.xsl.nsg13_hv_pmos[ids] + @n.xb.xsr.nsg13_hv_pmos[ids])*1e6
+let output_ua = @n.xb.xop.nsg13_hv_pmos[ids]*1e6
+let monticelli_ua = (@n.xbias.xapt.nsg13_hv_pmos[ids] + @n.xbias.xaop.nsg13_hv_pmos[ids])*1e6
+let legs_ua = (@n.xbias.xpn.nsg13_hv_pmos[ids] + @n.xb.xqs.nsg13_hv_pmos[ids] + @n.xb.xqp.nsg13_hv_pmos[ids])*1e6
+let branches_ua = pin_ua + tails_ua + folding_ua + output_ua + monticelli_ua + legs_ua
+let avdd_ua = -i(vavdd)*1e6
+echo "pin_ua = $&pin_ua"
+echo "tails_ua = $&tails_ua"
+echo "folding_ua = $&folding_ua"
+echo "output_ua = $&output_ua"
+echo "monticelli_ua = $&monticelli_ua"
+echo "legs_ua = $&legs_ua"
+echo "branches_ua = $&branches_ua"
+echo "avdd_ua = $&avdd_ua"
 .endc
 .end
