@@ -6,7 +6,7 @@ Pelta design notes
 ==================
 
 Each failure met while the blocks were brought up is listed with its cause and its fix. All runs
-named here are schematic runs with estimated wire loads.
+named here are schematic runs unless the note says that the array was extracted.
 
 1.1 MSB switch drift
 --------------------
@@ -16,7 +16,8 @@ slow corner. The PMOS carries the top of the string, and at AVDD 3.0 V and -40 C
 its overdrive, so the switch drifted by more than twice the 50 Ohm that the trim allows. The switch
 is now NMOS 12 um and PMOS 72 um in four fingers. The array bench prints its peak on-resistance over
 0 V to 2.0 V as 186 to 191 Ohm at tt, 193 to 199 Ohm at slow and 180 to 185 Ohm at fast
-(``signoff sim signoff/pelta.toml array``, 10 samples a corner).
+(``signoff sim signoff/pelta.toml array``, 10 samples a corner). This switch later proved to drift
+too far between the trim condition and heat with low supply, and was replaced (1.13).
 
 1.2 Array bench read stale figures
 ----------------------------------
@@ -51,6 +52,8 @@ source of the top PMOS cascode, with 1.2 pF around the output PMOS. The loop ben
 12.7 dB of gain margin at the three corners and levels, and the project keeps its own row
 loop_gain_margin (10 dB or more) because the phase margin row alone did not catch this case.
 Raising each cascode branch to 4 uA gave about 10 dB at 4 uA more current and was not taken.
+The folded cascode with fixed sinks (1.18) returned to a single capacitor into the folding node
+(1.20).
 
 1.6 Folding-node pole
 ---------------------
@@ -103,7 +106,124 @@ Plain Miller compensation passes more easily here than the plan assumed, because
 reaches about 390 uS rather than 280 uS. Moving only the folding-node capacitor to the output gate
 left 69 deg to 74 deg. The planted fault moves both cascode capacitors to the output NMOS gate,
 which reads 54.1 deg at the slow corner and 0.1 V and fails the phase_margin row there. The design
-was not weakened to widen that margin.
+was not weakened to widen that margin. The stage of 1.18 made this fault pass (1.23).
+
+1.13 MSB switch drift at heat and low supply
+-------------------------------------------
+
+The map is written at 27 C and AVDD 3.3 V, so every change of an MSB switch since then moves the
+levels by the 2.26 uA ISB current times the change. The 12 um / 72 um switch drifted by 70 to
+110 Ohm to 85 C and 3.0 V. The array bench now reads every raw level at the trim condition too
+(drift_lsb, gain and offset taken out), which showed 0.087 LSB at fast with AVDD 3.0 V.
+
+Wider switches on AVDD wells cut the resistance drift but not the figure. With 40 um / 240 um the
+fast corner read 0.041 LSB at 3.0 V and 0.133 LSB at 3.6 V. The cause is PMOS junction leakage
+into the string nodes and the VL and VH buses, which grows steeply with reverse bias: at ff and
+85 C one 240 um PMOS leaks 2.3 nA at 0.1 V with its well at 3.6 V, 0.5 nA at 1.0 V and 0.06 nA at
+1.97 V, against picoamperes at 27 C. The best uniform size on AVDD wells (32 um / 96 um) still
+read 0.053 LSB. The MSB switches now have their n-wells on VREF, which lies above every string
+node, and measure 40 um / 120 um. The worst drift is 0.041 LSB at fast with AVDD 3.6 V over
+10 samples (``signoff sim signoff/pelta.toml array --corner fast --at vdd=3.0,3.6``, schematic).
+The tap switches carry no DC current and keep their wells on AVDD; moving them to VREF changed
+the drift by 0.001 LSB.
+
+1.14 Wire loads in the drawn block's schematic
+----------------------------------------------
+
+LVS refused the array because its schematic held the estimated wire loads, which are ideal
+capacitors. Once the array was drawn they were removed, and the extracted netlist carries the
+wiring capacitance instead.
+
+1.15 Centroids off after uneven routing channels
+------------------------------------------------
+
+The first layout placed every group on the grid's centre, yet the drawn centroids were up to
+2.0 um apart in y. The two routing channels between the rows held different numbers of tracks,
+so the rows were not evenly spaced. Both inner channels now take the larger track count, and the
+build prints every group's centroid at 0.000 um from the array centre.
+
+1.16 One n-well for two supplies
+--------------------------------
+
+After the MSB switch wells moved to VREF, LVS found 16 PMOS bodies on AVDD that the schematic put
+on VREF. The MSB PMOS now sit in an n-well of their own, 3.2 um from the tap switches' well,
+strapped to VREF.
+
+1.17 Simulation time of the extracted array
+-------------------------------------------
+
+Each finger of a drawn transistor is a device of its own in the extracted netlist. With 20 fingers
+per MSB switch one array run took 5 min 47 s against 16 s on the schematic. The MSB switches are
+now drawn with 2 NMOS fingers of 20 um and 4 PMOS fingers of 30 um, and pelta_tgate takes separate
+finger counts so that the schematic matches. The 3709 coupling capacitors that Magic extracts
+then still filled the sparse solver's matrix (103 s a run). The array, transfer, power and step
+benches use KLU, which gives the same array levels to 5 nV in 36 s.
+
+1.18 Folding cascode cut off in a falling slew
+----------------------------------------------
+
+In a falling full-scale step at the slow corner the tails' 4.42 uA all entered the output-side
+folding node, while the bottom mirror copied only the left branch (2.18 uA). The right folding
+cascode cut off, ga and gb rose to AVDD, the class-AB loop lost its minimum current and the
+output undershot to 0.016 V before it settled. The first stage now has fixed folding sinks of
+20 tail units each (5.48 uA against 4.53 uA of tails at tt) and a PMOS mirror with cascodes on
+top, so either branch keeps about 1 uA when the whole tail is steered to one side. The
+floating-source replica is no longer needed and was removed. The whole-circuit step now goes
+0.48 mV past its final level rising and 0.15 mV falling at the slow corner, against 84 mV before
+(``signoff sim signoff/pelta.toml step --corner slow --samples 0``), and the project keeps the
+row step_overshoot (5 mV) at every corner.
+
+1.19 Narrow replicas set the wrong idle current
+-----------------------------------------------
+
+With 1.13 um replicas for a 40 um output NMOS the idle current came out at 6.6 uA instead of
+10 uA at tt, because the narrow replica has another threshold voltage. The output devices are
+now 32 fingers of exactly the replica width and the class-AB control 6 fingers of its replicas,
+which gives 10.7 uA at tt. The NMOS that sinks the PMOS Monticelli leg sits at 1.6 V against its
+diode's 0.62 V and carried 0.333 uA against 0.283 uA. It is narrowed to 0.97 um (0.278 uA).
+
+1.20 Gain margin of the new first stage
+---------------------------------------
+
+With the compensation split as before (1.6 pF into the folding node and 1.6 pF into the top
+cascode source) the new first stage read 10.2 dB of gain margin at slow, 0.2 dB above the row.
+A single 3.2 pF capacitor into the output-side folding node, whose cascode now carries 3.2 uA,
+reads 15.7 dB and 78.5 deg at slow. Putting all of it into the top cascode source also worked
+(16.1 dB) but settled 0.15 us slower.
+
+1.21 Whole-circuit operating point at slow
+------------------------------------------
+
+The first version of the new stage failed the operating point of the step bench's level sweep at
+slow with every stepping method. The circuit has a regular solution there: a nodeset of every
+node, or of the interpolator's pair sources and gates alone, converges in 2 s. The continuation
+gets lost around the pair sources and gates, which reach the string only through switches. Of 14
+variants of the stage that were tried, 4 converged, and the design kept (folding nodes near
+0.21 V, sinks of 52 um / 4 um in 40 fingers) converges at every corner in the transfer, step and
+power benches. This is not a margin: a change to the interpolator, the buffer or the array can
+bring the failure back, and every such change must rerun the whole-circuit benches at all three
+corners.
+
+1.22 Folding cascodes starved at the input edge
+-----------------------------------------------
+
+A fast input edge couples charge through the pairs' gate and n-well capacitance into one folding
+node faster than its sink can take it, so one folding cascode carries under 0.1 uA for 145 ns
+(slow) to 162 ns (fast) over the two edges of the amplifier step, whatever the ratio of sink to
+tail. Through the slew itself, from 0.3 us after each edge until the output first reaches its
+final level, both cascodes carry at least 1.58 uA. The whole-circuit step shows the edge as a
+kick of 17 mV against the falling step at slow (18 mV before), with no undershoot after it. This
+is not fixed. Slower input edges or a much larger sink current would be needed.
+
+1.23 Planted buffer fault no longer caught
+------------------------------------------
+
+With the new stage, plain Miller compensation at the output NMOS gate keeps 62 deg to 66 deg
+(58 deg at ss with best-case capacitors), because the class-AB output reaches about 400 uS.
+Moving the capacitor to the other folding node gives positive feedback, and the loop bench's
+measures then find nothing, which counts as a crash and not a catch. The planted fault is now a
+compensation capacitor drawn 14.6 um square (0.32 pF) instead of 46.2 um (3.2 pF), a slip of ten
+in area, which reads 40.6 deg to 46 deg at the three corners.
 
 2. Recorded runs
 ================

@@ -7,7 +7,8 @@ Pelta design review
 
 The plan was reviewed against the requirements before design work. Each finding below is a failing
 case worked through by hand from the plan's numbers, and the plan was fixed for each. A second
-review of the plan and the specification added R6 to R8.
+review of the plan and the specification added R6 to R8. R9 to R12 come from the review of the
+first whole circuit, which read its netlists and step waveforms and ran single blocks.
 
 The table below gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -52,8 +53,9 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Blocker
      - MSB switches near 200 Ohm with at most 50 Ohm of drift from the trim condition to any
        corner. The model writes the map at the trim condition and applies it at each corner.
-     - Not covered yet. The switch is sized for it (see the design notes), but the recorded
-       array run at the trim condition and the model rows inl and dnl come with the model.
+     - Row trim_drift: the array bench reads every raw level at the trim condition and at the
+       corner with one mismatch draw, at every corner with AVDD 3.0 V and 3.6 V (see R10). The
+       model rows inl and dnl with the fixed map are not built yet.
    * - R5
      - Raw code 0 drives the output below its swing, where a linear model predicts a level the
        buffer cannot reach, an error that says nothing of the model.
@@ -84,3 +86,43 @@ The table below gives each finding with its severity, the fix and the test or ru
        those operating points.
      - Row step_levels (0.5 LSB) at every corner, and unit tests with a missing and a partial
        step.
+   * - R9
+     - In a falling full-scale step at the slow corner the tails' 4.42 uA all enter the
+       output-side folding node while the mirror copies only 2.18 uA, so the folding cascode
+       cuts off, the class-AB gates rise to AVDD and the output undershoots to 0.016 V.
+     - Serious
+     - Fixed folding sinks of 20 tail units each under a PMOS mirror, so either branch keeps
+       about 1 uA with the whole tail on one side. The floating-source replica is removed.
+     - Row step_overshoot (5 mV, every corner) on the whole-circuit step: 0.48 mV at slow.
+       The amplifier step bench prints the least current of each folding cascode, recorded at
+       every corner in the design notes: at least 1.58 uA through the slew at slow. One cascode
+       still carries under 0.1 uA for about 150 ns at each input edge, written down there
+       (1.22). Gain margin is judged again by row loop_gain_margin.
+   * - R10
+     - From 27 C, 3.3 V to 85 C, 3.0 V the MSB switches (12 um / 72 um) drift by 70 to
+       110 Ohm, which moves neighbouring segments 0.14 to 0.21 LSB against each other in the
+       overlap and takes the post-trim INL stretch row out of reach. No locked corner pairs heat
+       with 3.0 V.
+     - Serious
+     - MSB switches of 40 um / 120 um with their n-wells on VREF. Wider PMOS on AVDD wells
+       were tried first; their junction leakage at 85 C and 3.6 V drifted more than the
+       resistance they saved (design notes).
+     - Row trim_drift (0.05 LSB) at every corner with AVDD 3.0 V and 3.6 V, 10 samples.
+   * - R11
+     - No bench puts mismatch into the interpolator or the buffer, so the gap row's mismatch is
+       checked with ideal interpolation only. Whole-circuit transfers with three mismatch seeds
+       read gaps of 0.706 to 0.716 LSB.
+     - Coverage
+     - The model takes the interpolator's unit weights per mismatch sample from a block bench
+       of pelta_interp with pelta_buffer.
+     - Not covered yet. It comes with the model bench, which stands in the pending list.
+   * - R12
+     - The top cascodes at ff, 85 C and the bottom mirror at slow sit within 2 mV of saturation,
+       and the left floating source carries 3.5 nA at slow.
+     - Margin
+     - Top mirror cascodes widened, folding nodes held near 0.21 V, and the floating-source
+       replica removed with the stage of R9.
+     - The margins bench, recorded at every corner and crossing (design notes, saturation
+       margins): at least 59.3 mV. The output NMOS at VOUT 0.1 V cannot hold 50 mV, since its
+       drain voltage is the output itself. It is printed apart and not met; the gain row still
+       holds there.
