@@ -58,6 +58,7 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/pelta_array.toml
 
 # ------------------------------------------------------------ recorded runs, outside CI
 # Pole-zero placement of the buffer loop at tt
