@@ -109,7 +109,7 @@ which reads 54.1 deg at the slow corner and 0.1 V and fails the phase_margin row
 was not weakened to widen that margin. The stage of 1.18 made this fault pass (1.23).
 
 1.13 MSB switch drift at heat and low supply
--------------------------------------------
+--------------------------------------------
 
 The map is written at 27 C and AVDD 3.3 V, so every change of an MSB switch since then moves the
 levels by the 2.26 uA ISB current times the change. The 12 um / 72 um switch drifted by 70 to
@@ -122,8 +122,12 @@ into the string nodes and the VL and VH buses, which grows steeply with reverse 
 85 C one 240 um PMOS leaks 2.3 nA at 0.1 V with its well at 3.6 V, 0.5 nA at 1.0 V and 0.06 nA at
 1.97 V, against picoamperes at 27 C. The best uniform size on AVDD wells (32 um / 96 um) still
 read 0.053 LSB. The MSB switches now have their n-wells on VREF, which lies above every string
-node, and measure 40 um / 120 um. The worst drift is 0.041 LSB at fast with AVDD 3.6 V over
-10 samples (``signoff sim signoff/pelta.toml array --corner fast --at vdd=3.0,3.6``, schematic).
+node, and measure 40 um / 120 um. The worst drift was 0.041 LSB at fast with AVDD 3.6 V over
+10 samples (``signoff sim signoff/pelta.toml array --corner fast --at vdd=3.0,3.6``, schematic,
+20 fingers). On the drawn array the row trim_drift reads at most 0.033 LSB (fast, AVDD 3.0 V,
+extracted, in CI). The extracted junctions are smaller than the schematic's estimate, so the
+schematic of the same switches still reads 0.039 LSB at fast with AVDD 3.6 V where the extracted
+array reads 0.016 LSB.
 The tap switches carry no DC current and keep their wells on AVDD; moving them to VREF changed
 the drift by 0.001 LSB.
 
@@ -233,16 +237,224 @@ These runs are kept outside CI. The figures below are from the schematic.
 2.1 Pole and zero of the buffer loop
 ------------------------------------
 
-``make pz`` runs the pz bench at tt. It reads a folding-node conductance of 52.3 uS against
-340.7 fF, which places the folding-node pole at 24.4 MHz, and a cascode transconductance of
-39.8 uS, which places the compensation zero at 3.96 MHz. The loop bench gives a unity-gain
-frequency of 1.82 MHz to 1.88 MHz at tt, so the pole lies 13 times above it.
+``make pz`` runs the pz bench at tt. With the folded cascode of 1.18 it reads a folding-node
+conductance of 62.9 uS against 145.4 fF, which places the folding-node pole at 68.8 MHz, and a
+cascode transconductance of 51.1 uS, which places the compensation zero at 2.54 MHz. The loop
+bench gives a unity-gain frequency of 1.78 MHz to 1.82 MHz at tt, so the pole lies 38 times above
+it. The first buffer read a pole of 24.4 MHz and a zero of 3.96 MHz.
 
-2.2 Crossing of high AVDD with low DVDD
----------------------------------------
+2.2 Crossings of the ranges
+---------------------------
 
-``make crossing`` runs the whole-circuit step at the slow corner with AVDD raised to 3.6 V (DVDD
-stays 1.08 V). The output settles in 2.69 us rising and 2.74 us falling, and its settled levels lie
-within 0.0001 LSB of the operating points of codes 81 and 1994. The same target runs
-``tools/shifter_sf.sh``, the shifter bench at sf, AVDD 3.6 V, DVDD 1.08 V and -40 C, nominal and
-with 10 mismatch seeds. Every run flips in 3.96 ns to 4.01 ns and reaches its rails.
+``make crossing`` runs the block benches once at the crossings that the specification's ranges
+allow, from tools/crossings.toml, one run at a time, and writes the table below into
+build/crossing/table.rst. The crossings are slow (ss, AVDD 3.0 V, -40 C, worst-case passives),
+fast and hot at low supply (ff_hot_low: ff, 3.0 V, 85 C, DVDD 1.08 V, best-case passives),
+passives against transistors (ss_bcs: ss, 3.0 V, -40 C, best-case passives; ff_wcs: ff, 3.6 V,
+85 C, worst-case passives) and the shifter at sf and fs (AVDD 3.6 V, DVDD 1.08 V, -40 C). Array
+and shifter run nominal and with 10 mismatch samples, the others nominal. The array is simulated
+from its schematic there; its extraction holds capacitance only, so its levels are the same.
+
+The table gives each figure as the range over its runs (and over VOUT 0.1, 1.0 and 1.9 V for the
+loop). Every run ended clean and met every row of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - sf
+     - fs
+   * - Gap, ideal interpolation (LSB)
+     - 0.698 to 0.702
+     - 0.698 to 0.702
+     - 0.698 to 0.702
+     - 0.699 to 0.702
+     -
+     -
+   * - Drift from the trim condition (LSB)
+     - 0.021 to 0.022
+     - 0.034
+     - 0.026 to 0.027
+     - 0.049
+     -
+     -
+   * - Loop gain (dB)
+     - 109.0 to 126.1
+     - 94.2 to 120.0
+     - 109.0 to 126.1
+     - 85.9 to 112.8
+     -
+     -
+   * - Phase margin (deg)
+     - 78.5 to 79.0
+     - 78.4 to 78.5
+     - 75.0 to 75.8
+     - 82.0 to 82.1
+     -
+     -
+   * - Gain margin (dB)
+     - 15.7 to 17.2
+     - 16.7 to 17.7
+     - 14.6 to 16.2
+     - 18.3 to 19.2
+     -
+     -
+   * - Amplifier step, rise / fall (us)
+     - 2.67 / 1.78
+     - 2.27 / 1.56
+     - 2.20 / 1.43
+     - 2.69 / 1.90
+     -
+     -
+   * - Least saturation margin (mV)
+     - 84.1
+     - 59.3
+     - 84.1
+     - 61.2
+     -
+     -
+   * - Shifter delay (ns)
+     - 5.11 to 5.16
+     - 5.30 to 5.39
+     - 4.81 to 4.86
+     - 4.52 to 4.60
+     - 4.12 to 4.17
+     - 3.73 to 3.78
+   * - Shifter rail error (mV)
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+
+The drift at ff_wcs, 0.049 LSB, lies 0.001 LSB inside the project's row. Worst-case resistors raise
+the impedance of the string nodes, so the PMOS junction leakage of 1.13 moves the levels further
+there. No locked corner pairs ff and 85 C with worst-case resistors, so this case is kept here and
+must be read again after any change of the MSB switches.
+
+The target also runs the whole-circuit step at the slow corner with AVDD 3.6 V (DVDD stays
+1.08 V). The output settles in 2.57 us rising and 1.73 us falling, goes at most 0.46 mV past its
+final level, and its settled levels match the operating points of codes 82 and 1994.
+
+2.3 Saturation margins
+----------------------
+
+The margins bench takes an operating point of the interpolator, buffer and bias in unity feedback
+at VOUT 0.1, 1.0 and 1.9 V and prints the least margin VDS - VDSAT (PSP's vdss, which falls to a
+few UT in weak inversion) over every device, with the output pair apart. The table gives the runs
+``signoff sim signoff/pelta.toml margins --corner tt,slow,fast --samples 0`` and the margins rows
+of ``make crossing``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin (mV)
+     - Worst device
+     - Output pair at VOUT 0.1 V (mV)
+     - Least class-AB current (uA)
+   * - tt
+     - 70.4
+     - xb.xmr
+     - -17.7
+     - 1.18
+   * - slow
+     - 84.1
+     - xb.xmr
+     - 9.2
+     - 0.95
+   * - fast
+     - 61.2
+     - xb.xmr
+     - -41.1
+     - 1.35
+   * - ff_hot_low
+     - 59.3
+     - xb.xmr
+     - -38.7
+     - 1.23
+   * - ss_bcs
+     - 84.1
+     - xb.xmr
+     - 9.2
+     - 0.95
+   * - ff_wcs
+     - 61.2
+     - xb.xmr
+     - -41.1
+     - 1.35
+
+Every device of the signal path holds at least 50 mV. The output NMOS cannot at VOUT 0.1 V,
+because its drain voltage is the output itself and PSP's vdss is 0.12 V to 0.14 V there. This is
+not met and is left as it is. The gain row still holds there (85.9 dB at fast).
+
+2.4 AVDD current
+----------------
+
+The margins bench also prints the AVDD current of each branch at VOUT 1.0 V. At tt the branches
+add up to the block's AVDD current (``signoff sim signoff/pelta.toml margins --corner tt
+--samples 0``). The power bench reads 25.31 uA for the whole macro at code 1024 in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Devices
+     - Current (uA)
+   * - IBIAS pin reference
+     - xbias.xpin
+     - 2.26
+   * - Tails, 16 units
+     - xi.xt1 to xi.xt16
+     - 4.53
+   * - Folding branches from the top mirror
+     - xb.xsl, xb.xsr
+     - 6.43
+   * - Output stage idle
+     - xb.xop
+     - 10.72
+   * - Monticelli legs
+     - xbias.xapt, xbias.xaop
+     - 0.56
+   * - Bias legs of vbnc, vbn and vbc
+     - xbias.xpn, xb.xqs, xb.xqp
+     - 0.86
+   * - Total
+     -
+     - 25.37
+
+The 25 uA aim is missed by 0.4 uA. Two fewer output fingers would save about 0.6 uA, but were not
+taken because every change of the stage reopens 1.21.
+
+2.5 Folding currents in the amplifier step
+------------------------------------------
+
+The ampstep bench steps the buffer between 0.1 V and 1.9 V in unity feedback and prints the least
+current of each folding cascode over both steps, the time that either carries under 0.1 uA, and
+the least current through the slew itself (``signoff sim signoff/pelta.toml ampstep --corner C
+--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling rise / fall (us)
+     - Least current through the slew (uA)
+     - Time under 0.1 uA at the edges (ns)
+   * - slow
+     - 2.67 / 1.78
+     - 1.58
+     - 145
+   * - tt
+     - 2.44 / 1.67
+     - 1.74
+     - 155
+   * - fast
+     - 2.21 / 1.52
+     - 1.88
+     - 162

@@ -107,7 +107,9 @@ The table below gives each finding with its severity, the fix and the test or ru
      - MSB switches of 40 um / 120 um with their n-wells on VREF. Wider PMOS on AVDD wells
        were tried first; their junction leakage at 85 C and 3.6 V drifted more than the
        resistance they saved (design notes).
-     - Row trim_drift (0.05 LSB) at every corner with AVDD 3.0 V and 3.6 V, 10 samples.
+     - Row trim_drift (0.05 LSB) at every corner with AVDD 3.0 V and 3.6 V, 10 samples:
+       0.033 LSB worst on the extracted array. The crossing of ff, 85 C and worst-case
+       resistors reads 0.049 LSB on the schematic (design notes, crossings).
    * - R11
      - No bench puts mismatch into the interpolator or the buffer, so the gap row's mismatch is
        checked with ideal interpolation only. Whole-circuit transfers with three mismatch seeds

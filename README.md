@@ -10,7 +10,10 @@ map sends each 10-bit code to the raw code whose level lies nearest its ideal on
 three segments. A 3-bit MSB string of split unit resistors (rA, rB) connects a 4-bit ISB string
 across segments that overlap by 64 raw codes, so every MSB transition is a small negative jump and
 no level is ever missing. A 4-bit interpolating amplifier, which is also the output buffer, divides
-each ISB step into 16 raw steps of 1.23 mV (0.70 LSB).
+each ISB step into 16 raw steps of 1.23 mV (0.70 LSB). Its first stage is a folded cascode with
+fixed folding sinks under a PMOS mirror, so neither branch cuts off in a full-scale slew. The MSB
+switches sit in an n-well tied to VREF, which keeps their junction leakage, and with it the drift
+of the levels after trim, small at 85 C.
 
 ```
  VREF 2.5 V -- RT --+-- MSB string, 8 split pitch cells --+-- AVSS
@@ -27,70 +30,128 @@ each ISB step into 16 raw steps of 1.23 mV (0.70 LSB).
 
 ## 1. Results
 
-The table below gives the figures of the whole-circuit and block benches. Every figure comes from
-the schematic with estimated wire loads; no layout has been drawn or extracted yet, and nothing
-here is after trim. Each figure is the worst over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V,
--40 C) and fast (ff, 3.6 V, 85 C) unless the row says otherwise.
+The table below gives each figure at the typical corner and its worst value over the corners tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), with the corner where the
+worst value lies. Every figure comes from `signoff run signoff/pelta.toml` or
+`signoff run signoff/pelta_array.toml` in CI. Source "extracted" means the string array was
+simulated from its extracted layout (capacitance only) and every other block from its schematic;
+"schematic" means no drawn block took part. Nothing here is after trim.
 
-The figures in the first table come from the whole run `signoff run signoff/pelta.toml`, bench
-by bench.
+| Row | Limit | Typical | Worst | Worst at | Source |
+|-----|-------|---------|-------|----------|--------|
+| Largest gap, raw transfer of the array with ideal interpolation (gap) | <= 0.85 LSB | 0.701 LSB | 0.701 LSB | slow, sample 5 of 10 | extracted |
+| Largest gap, raw transfer of the whole circuit, 2048 codes (function) | <= 0.85 LSB | 0.703 LSB | 0.705 LSB | slow | extracted |
+| Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift, own row) | <= 0.05 LSB | 0.027 LSB | 0.033 LSB | fast, AVDD 3.0 V, sample 5 of 10 | extracted |
+| Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain) | >= 70 dB | 104.3 dB | 85.9 dB | fast, 0.1 V | schematic |
+| Phase margin into 10 pF, same levels (phase_margin) | >= 55 deg | 79.6 deg | 78.5 deg | slow | schematic |
+| Gain margin, same levels (loop_gain_margin, own row) | >= 10 dB | 16.9 dB | 15.7 dB | slow | schematic |
+| Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling) | <= 5 us | 2.41 us | 2.64 us | slow, rising | extracted |
+| Excursion past the final level after a full-scale step (step_overshoot, own row) | <= 5 mV | 0.40 mV | 0.48 mV | slow, rising | extracted |
+| Settled step levels against operating points (step_levels, own row) | <= 0.5 LSB | 0.000 LSB | 0.000 LSB | every corner | extracted |
+| AVDD current, code 1024 (idd) | <= 40 uA at tt | 25.3 uA | | tt only | extracted |
+| VREF current, code 1024 (iref) | reported | 20.5 uA | 18.8 to 22.5 uA | fast | extracted |
+| Level shifter delay, AVDD 3.6 V at slow (shifter_crossing, own row) | <= 20 ns | | 4.67 ns | sample 7 of 10 | schematic |
+| Level shifter rail error, same crossing (shifter_crossing_rails, own row) | <= 10 mV | | under 0.001 mV | every sample | schematic |
+| Post-trim INL and DNL (inl, dnl) | 0.5 and 0.9 LSB | not built yet | | | |
+| Model against transistors (model_agreement) | <= 0.25 LSB | not built yet | | | |
+| Decoder bench, reset test and flow (logic, flow) | 0 failures, slack >= 0 | not built yet | | | |
 
-| Row | Bench | Limit | Result | Worst at | Source |
-|-----|-------|-------|--------|----------|--------|
-| Largest gap, raw transfer of the array with ideal interpolation | array | <= 0.85 LSB | 0.701 LSB | slow, sample 4 of 10 | schematic (the row is for the extracted array, which is not drawn yet) |
-| Largest gap, raw transfer of the whole circuit, 2048 codes | transfer | <= 0.85 LSB | 0.702 LSB at tt, 0.705 LSB worst | slow | schematic |
-| Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V | loop | >= 70 dB | 82.9 dB | fast, 0.1 V | schematic |
-| Buffer phase margin into 10 pF, same levels | loop | >= 55 deg | 82.1 deg | fast | schematic |
-| Buffer gain margin, same levels (own row) | loop | >= 10 dB | 11.6 dB | slow | schematic |
-| Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB | step | <= 5 us | 2.83 us | slow, falling | schematic |
-| Settled step levels against operating points (own row) | step | <= 0.5 LSB | 0.000 LSB | every corner | schematic |
-| AVDD current, code 1024 | power | <= 40 uA at tt | 27.8 uA | tt | schematic |
-| VREF current, code 1024 | power | reported | 20.5 uA at tt, 18.8 to 22.5 uA | fast | schematic |
-| Level shifter delay, AVDD 3.6 V at slow (own row) | shifter | <= 20 ns | 4.48 ns | sample 7 of 10 | schematic |
-| Level shifter rail error, same crossing (own row) | shifter | <= 10 mV | under 0.001 mV | every sample | schematic |
-| Post-trim INL and DNL | model | 0.5 and 0.9 LSB | not built yet | | |
-| Model against transistors | agree | <= 0.25 LSB | not built yet | | |
-| Decoder bench, reset test and flow | logic, flow | 0 failures, slack >= 0 | not built yet | | |
-
-The runs in the second table are recorded outside CI (`make pz`, `make crossing`).
+The drawn array (doc/pelta_array.png) has zero DRC errors in the kit's deck and matches its
+schematic in LVS. It is 233 um by 196.8 um (45850 um2) with 2.84 pF of extracted wiring
+capacitance. The runs below are recorded outside CI, and the design notes hold their tables.
 
 | Run | Result | Source |
 |-----|--------|--------|
-| Folding-node pole and compensation zero at tt (pz bench) | pole 24.4 MHz, zero 3.96 MHz, against a unity-gain frequency of 1.88 MHz | schematic |
-| Whole-circuit step at the slow corner with AVDD 3.6 V | settled in 2.69 us (rise) and 2.74 us (fall), levels within 0.0001 LSB | schematic |
-| Level shifter at sf, AVDD 3.6 V, DVDD 1.08 V, -40 C, 10 samples (tools/shifter_sf.sh) | delay 3.96 to 4.01 ns, rail error about 1e-6 mV | schematic |
-| Supply ramp of 10 us with code 1994 loaded (step bench, every corner) | output within 0.5 LSB of its level 10.30 to 10.35 us after the ramp starts | schematic |
+| Folding-node pole and compensation zero at tt (`make pz`) | pole 68.8 MHz, 38 times the unity-gain frequency; zero 2.54 MHz | schematic |
+| Block benches at the crossings of the ranges (`make crossing`) | every run clean; gap at most 0.702 LSB, phase margin at least 75.0 deg and gain margin at least 14.6 dB (ss_bcs), drift at most 0.049 LSB (ff_wcs), shifter delay at most 5.39 ns | schematic |
+| Saturation margin of every amplifier device (margins bench, every corner and crossing) | at least 59.3 mV; the output NMOS at VOUT 0.1 V is the exception (-41 to +9 mV) | schematic |
+| Supply ramp of 10 us with code 1994 loaded (step bench, every corner) | output within 0.5 LSB of its level 10.1 to 10.2 us after the ramp starts | extracted |
 
-## 2. Set-up
+## 2. Pins
+
+The macro's pins are listed below. Every analog pin refers to AVSS, which is also the decoder's
+ground.
+
+| Pin        | Direction | Domain | Range and use                                                   |
+|------------|-----------|--------|-----------------------------------------------------------------|
+| AVDD       | supply    | AVDD   | 3.0 V to 3.6 V, analog supply of the string switches, shifters and buffer |
+| DVDD       | supply    | DVDD   | 1.08 V to 1.32 V, decoder and shifter inputs                    |
+| AVSS       | ground    | both   | 0 V                                                             |
+| VREF       | input     | AVDD   | 2.5 V through at most 100 Ohm, about 21 uA into the string     |
+| IBIAS      | output    | AVDD   | 2 uA drawn out of the pin by a sink of 10 MOhm or more         |
+| VOUT       | output    | AVDD   | 0.1 V to 1.9 V into 10 pF                                       |
+| CLK        | input     | DVDD   | decoder clock, rising edge; 1 MHz in the benches                |
+| RST_N      | input     | DVDD   | asynchronous reset, low active; the output goes to raw code 0   |
+| LOAD       | input     | DVDD   | high at a rising CLK edge takes CODE into the code register    |
+| CODE[10:0] | input     | DVDD   | raw code s = {m, i, k}; the production map gives it for each 10-bit code |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below. The sign-off corners are tt (3.3 V, 1.2 V,
+27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 3.6 V,
+1.32 V, 85 C, best-case resistors and capacitors).
+
+| Quantity        | Min   | Typ  | Max   | Unit |
+|-----------------|-------|------|-------|------|
+| AVDD            | 3.0   | 3.3  | 3.6   | V    |
+| DVDD            | 1.08  | 1.2  | 1.32  | V    |
+| Temperature     | -40   | 27   | 85    | C    |
+| VREF            |       | 2.5  |       | V    |
+| VREF source     |       |      | 100   | Ohm  |
+| IBIAS           |       | 2    |       | uA   |
+| Load on VOUT    |       | 10   |       | pF   |
+| Trim condition  |       | 27 C, AVDD 3.3 V |  |      |
+
+## 4. Control word
+
+The decoder registers CODE on LOAD and decodes it one clock later into 30 controls, which the
+level shifters take to AVDD. Each output is active low at the decoder and active high after the
+kit inverter that drives the shifter. For raw code s = {m, i, k} with m = s[10:8], i = s[7:4] and
+k = s[3:0]:
+
+| Bits    | Name    | Width | Value for code {m, i, k}                                   |
+|---------|---------|-------|------------------------------------------------------------|
+| [7:0]   | msb_sel | 8     | one-hot m: closes VL to N_m and VH to A_(m+1)              |
+| [24:8]  | isb_tap | 17    | taps i and i+1 closed                                      |
+| [28:25] | lsb_b   | 4     | group j on CB when k[j] XOR i[0]                           |
+| [29]    | lsb_fix | 1     | fixed unit on CB when i[0] (the reversal on odd ISB codes) |
+
+The decoder resets to the decode of raw code 0.
+
+## 5. Set-up
 
 Two commands set up and check a fresh clone on a machine with the chip tools and the IHP SG13G2
 kit under `PDK_ROOT`:
 
 ```
-make          # installs the Python packages, builds the decoder image and its output table
+make          # installs the Python packages, builds the decoder image, its output table and the array layout
 make test     # runs the unit tests of the project's own measurements
 ```
 
-`make signoff` runs the sign-off, `make pz` and `make crossing` the recorded runs outside CI.
+`make signoff` runs the sign-off of the macro and of the drawn array, `make pz` and
+`make crossing` the recorded runs outside CI (the latter takes about 20 minutes).
 `.ci/run` does all of this on a clean clone and prints the open items.
 
-## 3. Sign-off
+## 6. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and tested on its own.
 It runs the benches of `signoff/pelta.toml` at each corner and over mismatch samples, and judges
 every figure against the specification's locked rows in `signoff/pelta.limits.toml` and the
-project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows
-stand in `signoff/pending` (the model, the trim, the drawn array, the decoder's bench and flow,
-and the faults that come with them), the verdict is SIGNOFF OPEN.
+project's own rows. `signoff/pelta_array.toml` holds the drawn array's DRC, LVS, extraction and
+gap row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending` (the model, the trim, the decoder's bench and flow, the datasheet, and the
+faults that come with them), the verdict of the macro is SIGNOFF OPEN.
 
-## 4. Contents
+## 7. Contents
 
 | Folder | Contents |
 |--------|----------|
 | spice/ | one block a file: pelta_tgate, pelta_levelshift, pelta_array, pelta_interp, pelta_buffer, pelta_bias, and the level pelta_core |
+| layout/ | the Magic Tcl script that draws pelta_array, and the step that adds EXTBlock to its GDS |
 | rtl/ | the decoder and the program that writes its output table |
 | benches/ | ngspice decks of the benches |
-| pelta/ | measurement code, the step bench and the bench drive |
+| pelta/ | measurement code, the step bench, the bench drive and the crossing runner |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review and design notes |
+| tools/ | the crossing configuration and the script that draws doc/pelta_array.png |
+| doc/ | design review, design notes and the picture of the drawn array |
