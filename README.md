@@ -139,8 +139,9 @@ It runs the benches of `signoff/pelta.toml` at each corner and over mismatch sam
 every figure against the specification's locked rows in `signoff/pelta.limits.toml` and the
 project's own rows. `signoff/pelta_array.toml` holds the drawn array's DRC, LVS, extraction and
 gap row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` (the model, the trim, the decoder's bench and flow, the datasheet, and the
-faults that come with them), the verdict of the macro is SIGNOFF OPEN.
+`signoff/pending` (the model, the trim, the decoder's bench and flow, the datasheet, the faults
+that come with them, and three targets of the project's own that are not met yet), the verdict
+of the macro is SIGNOFF OPEN.
 
 ## 7. Contents
 
