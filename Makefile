@@ -5,7 +5,7 @@ BUILD   := build
 PYTHON  ?= python3
 CONFIG  := signoff/pelta.toml
 
-.PHONY: all setup decoder layout test signoff pz crossing pending clean
+.PHONY: all setup decoder layout test signoff pz crossing model-sweep datasheet flow pending clean
 
 all: setup decoder layout
 
@@ -69,6 +69,32 @@ pz: all
 # at the slow corner with AVDD 3.6 V, one run at a time, into build/crossing/
 crossing: all
 	$(PYTHON) -m pelta.crossings run
+
+# Model over 100 mismatch samples at each corner, summarised for the datasheet
+SWEEP_JOBS ?= 4
+model-sweep: all
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 100 -j $(SWEEP_JOBS) \
+			--out $(BUILD)/sweep/model_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/datasheet.py sweep
+
+# Datasheet curves: the runs they need at tt (and the model at each corner),
+# then the plots and the picture of the drawn array, into doc/
+DATASHEET := $(BUILD)/datasheet
+datasheet: all
+	signoff sim $(CONFIG) transfer --corner tt --samples 0 --out $(DATASHEET)/transfer
+	signoff sim $(CONFIG) step --corner tt --samples 0 --out $(DATASHEET)/step
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --out $(DATASHEET)/loop
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(DATASHEET)/model_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/datasheet.py plots
+	klayout -zz -r tools/plot_layout.py
+
+# Decoder through the stock flow, timed at slow and fast, into build/flow/
+flow: all
+	$(PYTHON) -m pelta.flowbench
 
 pending:
 	@cat signoff/pending

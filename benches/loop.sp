@@ -34,6 +34,7 @@ foreach level 0.1 1.0 1.9
   let loop = -v(out)/v(fb)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
+  wrdata loop_$level loopdb loopph
 
   * a failed measure leaves these defaults, which fail the rows
   let dc_loop = 0

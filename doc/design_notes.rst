@@ -229,6 +229,54 @@ measures then find nothing, which counts as a crash and not a catch. The planted
 compensation capacitor drawn 14.6 um square (0.32 pF) instead of 46.2 um (3.2 pF), a slip of ten
 in area, which reads 40.6 deg to 46 deg at the three corners.
 
+1.24 Operating points of the interpolator sweep
+-----------------------------------------------
+
+The first weights bench ran one DC sweep of the lower tap for each of the 32 control words at the
+corner and again at the trim condition. Each sweep began with a fresh operating point of the
+buffer loop, which needed gmin stepping and about a second, and so did every point with the taps
+at ground. One run took 97 s. The bench now sweeps a single node through every level of every
+control word, rising for one word and falling for the next, from 0.05 V to 1.95 V, so that each
+point starts from the last one. A run takes 9 s and gives the same output to 1 uV. The lowest
+tap pair that the span uses starts at 98 mV, so the grid covers it.
+
+1.25 Model runs of the array
+----------------------------
+
+The model first took its tap levels from the array bench's own deck, whose 256 operating points
+each start with gmin stepping (1.4). That deck took 27 s of a 50 s model run, so 100 samples at
+three corners would have taken four hours of CPU. The model now reads the taps from a deck of its
+own that steps through every segment and ISB code in one DC sweep (benches/taps.sp). It takes
+9 s, met no singular matrix in 4 samples at slow and 3 at fast, and reads the levels of the array
+bench's deck to 1.8 uV at tt.
+
+1.26 Noise of the whole macro
+-----------------------------
+
+The .noise run of the macro cannot use KLU, and without it the extracted array's operating point
+alone took 24 s. Inside the model bench it would have run with every sample, so it was moved to a
+bench of its own at the three corners. Its device shares carry repeated names (the PSP devices'
+flicker sources) and the bias block holds two rppd resistors as well, so the string's thermal
+noise is read from the array's units by name.
+
+1.27 Decoder flow
+-----------------
+
+The stock flow exits with success even when the detailed router leaves violations (14 in a run
+capped at one router pass), and a clean route leaves an empty report. The flow bench therefore
+counts the route's report itself and requires the router log's last count to agree with it.
+OpenROAD's ``sta::max_fanout_violation_count`` crashed at both corners, so fanout is checked with
+``report_check_types -max_fanout -violators``, which must print nothing.
+
+1.28 Decoder bench
+------------------
+
+Icarus 13 rejects array parameters, so the burst of codes that the decoder bench loads on
+consecutive edges is held in a function. In RTL simulation ``else if (load)`` reads an unknown
+LOAD as false, so an unknown LOAD never spoils the code register there. Gates could behave
+otherwise, so the reset test releases reset with LOAD low and proves nothing about an unknown
+LOAD at gate level.
+
 2. Recorded runs
 ================
 
@@ -458,3 +506,114 @@ the least current through the slew itself (``signoff sim signoff/pelta.toml amps
      - 2.21 / 1.52
      - 1.88
      - 162
+
+2.6 Model against the whole macro
+---------------------------------
+
+The agreement bench builds the model's raw transfer from the block decks at the corner, draws 64
+raw codes with a fixed seed from those whose model levels lie inside 0.1 V to 1.9 V, and compares
+each with an operating point of the whole macro, whose decoder drive replays the decoder RTL
+(``signoff sim signoff/pelta.toml agree --corner C --samples 0``, extracted array). The model
+reads the whole macro to 0.00009 LSB at tt, 0.00024 LSB at slow and 0.0048 LSB at fast. The
+difference at fast comes from junction leakage at 85 C, which the buffer's block bench draws
+through 20 kOhm and the macro through the string. The four codes printed apart (0, 32, 64 and
+2047) disagree by up to 28 LSB at code 0, because the model holds the buffer's table at its
+lowest point, 0.05 V, while the output floors near ground. This is the case that the agreement
+codes avoid by being drawn inside the span.
+
+2.7 Noise at mid-scale
+----------------------
+
+The noise bench runs .noise on the macro at raw code 0x408 (segment 4, taps 0 and 1, half the
+units on each tap) with the decoder's outputs held and the extracted array, and integrates the
+output noise from 1 Hz to the closed-loop bandwidth (``signoff sim signoff/pelta.toml noise
+--corner C --samples 0``). The figures are estimates from .noise. The flicker noise of the
+buffer's folding current sources (the top mirror xsl and xsr and the sinks xml and xmr) is the
+largest share below 10 kHz and dominates the integral.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (MHz)
+     - Noise, 1 Hz to bandwidth (uV rms)
+     - Noise (LSB rms)
+     - Density at 10 kHz (nV/rtHz)
+     - rppd units of the array at 10 kHz (nV/rtHz)
+   * - tt
+     - 1.51
+     - 88.5
+     - 0.050
+     - 73.1
+     - 22.3
+   * - slow
+     - 1.56
+     - 74.3
+     - 0.042
+     - 60.3
+     - 20.5
+   * - fast
+     - 1.53
+     - 102.4
+     - 0.058
+     - 83.5
+     - 23.2
+
+The array's 99 rppd units make thermal noise in .noise. Together they give 20.5 to 23.2 nV/rtHz
+at the output, the thermal noise of about 30 kOhm, which is the string's resistance seen from a
+mid-scale tap pair. The project's row string_thermal holds this above 10 nV/rtHz, so a kit whose
+resistors fall silent would fail it.
+
+2.8 Decoder through the stock flow
+----------------------------------
+
+The flow bench runs the kit's stock OpenROAD flow on the decoder with a 20 ns clock, repairs at
+both Liberty corners, and times the routed design one corner at a time with a 5 % derate and the
+flow's extracted parasitics (``signoff sim signoff/pelta.toml flow``). It gave a setup slack of
+10.50 ns (slow Liberty, RST_N to a register's reset pin), a hold slack of 0.108 ns (fast Liberty,
+a register to an output port) and 0 route violations, in three runs with the same figures. The
+die is 107.4 um square with 41 registers and a clock tree two levels deep. The kit's slow Liberty
+is 1.08 V at 125 C and its fast one 1.32 V at -40 C, so the flow's corners are not the macro's
+sign-off corners (-40 C slow, 85 C fast). Both corners use the flow's one nominal extraction.
+
+2.9 Planted faults
+------------------
+
+Each planted fault is a patch that sign-off applies to a copy of the project. The table gives the
+figure that each one moves, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row failed
+     - Figure with the fault
+   * - buffer_cc_small
+     - compensation capacitor drawn at a tenth of its area
+     - phase_margin
+     - 40.6 deg to 46 deg
+   * - msb_switch_tap_size
+     - MSB switches drawn as the tap switch cell, in layout and schematic
+     - inl
+     - 0.685 to 0.837 LSB at slow over 10 samples (0.42 to 0.47 LSB at fast, where the row
+       holds); ``signoff run --only faults`` on a configuration with the model bench alone
+   * - array_tap_swap
+     - two taps swapped in the drawn array
+     - LVS of the array
+     - no match
+   * - decoder_no_reversal
+     - the LSB reversal on odd ISB codes dropped from the decoder
+     - logic_bench
+     - 3082 failures (3076 of 6153 checks in the decoder bench, 6 in the reset test)
+
+2.10 Model over 100 mismatch samples
+------------------------------------
+
+``make model-sweep`` runs the model bench over 100 mismatch samples at each corner, and with AVDD
+3.0 V beside each corner, and tools/datasheet.py summarises the rows inl and dnl into
+doc/model_sweep.csv and doc/datasheet_sweep.png. Every sample met every row. The largest INL was
+0.383 LSB (fast, AVDD 3.0 V) and the largest DNL 0.462 LSB (slow), so the stretch row of 0.4 LSB
+held as well. The raw gap of the model, which takes the interpolator's unit weights of each
+sample, reached 0.758 LSB (slow) against 0.701 LSB for the array with ideal interpolation. The
+buffer's offset spread over -4.9 mV to 4.5 mV, which the trim takes out with the end points.

@@ -55,21 +55,24 @@ The table below gives each finding with its severity, the fix and the test or ru
        corner. The model writes the map at the trim condition and applies it at each corner.
      - Row trim_drift: the array bench reads every raw level at the trim condition and at the
        corner with one mismatch draw, at every corner with AVDD 3.0 V and 3.6 V (see R10). The
-       model rows inl and dnl with the fixed map are not built yet.
+       model bench writes the map at the trim condition and applies it at the corner: rows inl
+       and dnl at every corner with 10 samples, and the project's row inl_hot_low at fast with
+       AVDD 3.0 V. The planted fault msb_switch_tap_size fails row inl.
    * - R5
      - Raw code 0 drives the output below its swing, where a linear model predicts a level the
        buffer cannot reach, an error that says nothing of the model.
      - Minor
      - The 64 agreement codes are drawn with a fixed seed from the raw codes whose levels lie
        inside 0.1 V to 1.9 V.
-     - Not covered yet. The agreement bench comes with the model.
+     - Agreement bench (row model_agreement) at every corner. It also prints codes 0, 32, 64
+       and 2047 apart: 28 LSB at code 0, where the output floors near ground.
    * - R6
      - INL taken against the trimmed end points adds the end codes' own trim errors. A perfect
        string reads 0.59 LSB at code 5 against the 0.5 LSB limit.
      - Serious
      - The trim chooses the raw codes of codes 0 and 1023 first and places every other target
        on the line through those two measured levels.
-     - Not built yet. The rule stands in the pending list with the model and trim rows.
+     - The production trim (pelta/trim.py) and its tests, and the model bench, which calls it.
    * - R7
      - Gain and phase margin taken at one undefined output level miss the ends of the range.
        At 0.1 V the output NMOS has little drain voltage and the gain can fall by 20 dB.
@@ -117,7 +120,9 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Coverage
      - The model takes the interpolator's unit weights per mismatch sample from a block bench
        of pelta_interp with pelta_buffer.
-     - Not covered yet. It comes with the model bench, which stands in the pending list.
+     - The model bench runs the interpolator with the buffer (benches/weights.sp) at the
+       corner and at the trim condition for every mismatch sample, and its raw gap is printed
+       beside the post-trim figures.
    * - R12
      - The top cascodes at ff, 85 C and the bottom mirror at slow sit within 2 mV of saturation,
        and the left floating source carries 3.5 nA at slow.

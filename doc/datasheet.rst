@@ -1,0 +1,506 @@
+=================
+Pelta datasheet
+=================
+
+1. Design
+=========
+
+Pelta is a trimmed 10-bit voltage DAC hard macro in IHP SG13G2 that sets sensor bias and
+reference levels on an imaging chip. Its output spans 0.1 V to 1.9 V into 10 pF, so one LSB is
+1.8 V / 1023 = 1.7595 mV. The analog core runs on sg13_hv devices from AVDD 3.0 V to 3.6 V over
+-40 C to 85 C, and the decoder runs on the 1.2 V logic supply DVDD.
+
+The converter is an 11-bit raw DAC with built-in redundancy. A 3-bit MSB string of split unit
+resistors connects a 4-bit ISB string across segments that overlap by 64 raw codes, so every MSB
+transition is a small negative jump and no level is missing. A 4-bit interpolating amplifier, a
+folded cascode with sixteen unit PMOS pairs and a class-AB output, divides each ISB step into
+16 raw steps of 1.23 mV (0.70 LSB) and drives the output. Even ISB taps reach the amplifier on
+conductor CA and odd taps on CB, so the LSB groups are reversed on odd ISB codes.
+
+The raw transfer is measured once on the tester at 27 C and AVDD 3.3 V. The production trim of
+section 5 writes a map of 1024 raw codes, and the chip then loads the raw code of the map for
+each 10-bit code. Figures before trim are called raw in this datasheet, figures after it
+trimmed.
+
+2. Pins
+=======
+
+The macro's pins are listed below. Every analog pin refers to AVSS, which is also the decoder's
+ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - Pin
+     - Direction
+     - Domain
+     - Range and use
+   * - AVDD
+     - supply
+     - AVDD
+     - 3.0 V to 3.6 V, analog supply of the string switches, shifters and buffer
+   * - DVDD
+     - supply
+     - DVDD
+     - 1.08 V to 1.32 V, decoder and shifter inputs
+   * - AVSS
+     - ground
+     - both
+     - 0 V
+   * - VREF
+     - input
+     - AVDD
+     - 2.5 V through at most 100 Ohm, about 21 uA into the string
+   * - IBIAS
+     - output
+     - AVDD
+     - 2 uA drawn out of the pin by a sink of 10 MOhm or more
+   * - VOUT
+     - output
+     - AVDD
+     - 0.1 V to 1.9 V into 10 pF
+   * - CLK
+     - input
+     - DVDD
+     - decoder clock, rising edge, up to 50 MHz
+   * - RST_N
+     - input
+     - DVDD
+     - asynchronous reset, low active; the output goes to raw code 0
+   * - LOAD
+     - input
+     - DVDD
+     - high at a rising CLK edge takes CODE into the code register
+   * - CODE[10:0]
+     - input
+     - DVDD
+     - raw code s = {m, i, k}, taken from the production map for each 10-bit code
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The sign-off corners are tt (3.3 V, 1.2 V,
+27 C), slow (ss, 3.0 V, 1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 3.6 V,
+1.32 V, 85 C, best-case resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - AVDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - DVDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - VREF
+     -
+     - 2.5
+     -
+     - V
+   * - VREF source resistance
+     -
+     -
+     - 100
+     - Ohm
+   * - IBIAS
+     -
+     - 2
+     -
+     - uA
+   * - Load on VOUT
+     -
+     - 10
+     -
+     - pF
+   * - Trim condition
+     -
+     - 27 C, AVDD 3.3 V
+     -
+     -
+
+4. Control word
+===============
+
+The decoder registers CODE on LOAD and decodes it one clock later into 30 controls, which level
+shifters take to AVDD. Each output is active low at the decoder and active high after the kit
+inverter that drives its shifter. For raw code s = {m, i, k} with m = s[10:8], i = s[7:4] and
+k = s[3:0] the controls are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 8 70
+
+   * - Bits
+     - Name
+     - Width
+     - Value for code {m, i, k}
+   * - [7:0]
+     - msb_sel
+     - 8
+     - one-hot m: closes VL to N_m and VH to A_(m+1)
+   * - [24:8]
+     - isb_tap
+     - 17
+     - taps i and i+1 closed
+   * - [28:25]
+     - lsb_b
+     - 4
+     - group j on CB when k[j] XOR i[0]
+   * - [29]
+     - lsb_fix
+     - 1
+     - fixed unit on CB when i[0] (the reversal on odd ISB codes)
+
+The decoder resets to the decode of raw code 0.
+
+5. Production trim
+==================
+
+The tester measures all 2048 raw levels at 27 C and AVDD 3.3 V and writes them as a CSV file of
+``code,volts`` lines in any order. ``python3 -m pelta.trim TRANSFER.csv MAP.hex`` sorts the
+levels and chooses the raw codes of codes 0 and 1023 first, as the levels nearest 0.1 V and
+1.9 V. Every other code C targets the point C/1023 of the way along the line through those two
+measured levels and takes the raw code whose level lies nearest it, found by binary search. At
+equal distance the lower level wins. The map is written as 1024 lines of one three-digit hex
+word (11 bits), readable by ``$readmemh``, through a temporary file that is renamed when
+complete. The command prints the expected INL and DNL of the map.
+
+The trim refuses a transfer and writes nothing when a code is missing, repeated or out of range,
+a value is not a number, the levels do not reach 0.1 V and 1.9 V, or the largest gap of the
+sorted levels in the span exceeds 0.85 LSB. The model bench of section 7 calls the same code.
+
+6. Raw figures
+==============
+
+The raw figures are measured before any trim. Each is given at the typical corner and as its
+worst value over the corners tt, slow and fast, with the corner where the worst value lies. Every
+figure comes from ``signoff run signoff/pelta.toml`` or ``signoff run signoff/pelta_array.toml``
+as CI runs them. Source "extracted" means the string array was simulated from its extracted
+layout (capacitance only) and every other block from its schematic, "schematic" means no drawn
+block took part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 18 16
+
+   * - Figure (row)
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+   * - Largest gap of the sorted raw levels in the span, array with ideal interpolation (gap)
+     - 0.85 LSB max
+     - 0.701 LSB
+     - 0.701 LSB
+     - slow, sample 5 of 10
+     - extracted
+   * - Largest gap, whole macro over all 2048 codes (function)
+     - 0.85 LSB max
+     - 0.703 LSB
+     - 0.705 LSB
+     - slow
+     - extracted
+   * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
+     - 0.05 LSB max
+     - 0.027 LSB
+     - 0.033 LSB
+     - fast, 3.0 V, sample 5
+     - extracted
+   * - Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain)
+     - 70 dB min
+     - 104.3 dB
+     - 85.9 dB
+     - fast, 0.1 V
+     - schematic
+   * - Phase margin in unity feedback into 10 pF (phase_margin)
+     - 55 deg min
+     - 79.6 deg
+     - 78.5 deg
+     - slow
+     - schematic
+   * - Gain margin, same loop (loop_gain_margin)
+     - 10 dB min
+     - 16.9 dB
+     - 15.7 dB
+     - slow
+     - schematic
+   * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
+     - 5 us max
+     - 2.41 us
+     - 2.64 us
+     - slow, rising
+     - extracted
+   * - Excursion past the final level after the step (step_overshoot)
+     - 5 mV max
+     - 0.40 mV
+     - 0.48 mV
+     - slow, rising
+     - extracted
+   * - AVDD current at code 1024 (idd)
+     - 40 uA max at tt
+     - 25.3 uA
+     -
+     - tt only
+     - extracted
+   * - VREF current at code 1024 (iref)
+     - reported
+     - 20.5 uA
+     - 18.8 to 22.5 uA
+     - fast
+     - extracted
+   * - Level shifter delay, slow with AVDD 3.6 V (shifter_crossing)
+     - 20 ns max
+     -
+     - 4.67 ns
+     - sample 7 of 10
+     - schematic
+
+The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
+233 um by 196.8 um (45850 um2) with 2.84 pF of extracted wiring capacitance.
+
+
+7. Figures after trim
+=====================
+
+The figures after trim come from the model of errors (pelta/model.py), because a whole-circuit
+transfer with mismatch takes too long for every sample. For each corner and mismatch sample the
+model bench runs the string array (extracted) and the interpolating buffer (schematic) at the
+corner and at the trim condition, the same process and sample at 27 C and AVDD 3.3 V. It builds
+the raw level of every code as
+
+    V(m, i, k) = T_lo + Vos(T_lo) + a_k(T_lo) (T_hi - T_lo)
+
+from the tap pair (T_lo, T_hi) of segment m and ISB code i, the buffer's offset Vos with every
+unit on the lower tap, and the part a_k of the tap step that LSB code k carries, with the units'
+actual weights of that sample. The map is chosen by the production trim on the trim condition's
+transfer and applied at the corner. INL and DNL are taken against the line through the trimmed
+end points, in LSB of that line, and offset and gain error are those of the trimmed end points.
+
+The table below gives the rows that CI judges, from ``signoff run signoff/pelta.toml`` over 10
+mismatch samples at each corner. The typical value is the tt corner without mismatch
+(``make datasheet``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 18 16
+
+   * - Figure after trim (row)
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+   * - INL (inl)
+     - 0.5 LSB max
+     - 0.350 LSB
+     - 0.377 LSB
+     - fast, sample 10
+     - model
+   * - INL, stretch (inl_stretch)
+     - 0.4 LSB max
+     - 0.350 LSB
+     - 0.377 LSB
+     - fast, sample 10
+     - model
+   * - INL at fast with AVDD 3.0 V (inl_hot_low)
+     - 0.5 LSB max
+     -
+     - 0.383 LSB
+     - sample 5
+     - model
+   * - DNL (dnl)
+     - 0.9 LSB max
+     - 0.406 LSB
+     - 0.439 LSB
+     - slow, sample 10
+     - model
+   * - Offset of code 0 from 0.1 V
+     -
+     - 0.53 mV
+     - -0.96 to 0.77 mV
+     - fast and slow, 100 samples
+     - model
+   * - Gain error of the trimmed span
+     -
+     - -0.020 %
+     - -0.065 to 0.061 %
+     - slow, 100 samples
+     - model
+   * - Model against 64 whole-macro operating points (model_agreement)
+     - 0.25 LSB max
+     - 0.0001 LSB
+     - 0.0048 LSB
+     - fast
+     - extracted
+
+The end codes lie within half a raw step of 0.1 V and 1.9 V at the trim condition, and
+the offset and gain error above are theirs at the corner. The agreement is close because
+the model's blocks are the circuit's own at DC. Its largest difference, at fast, is junction
+leakage at 85 C drawn through the string.
+
+``make model-sweep`` runs the model over 100 mismatch samples at each corner, and at the fast
+corner with AVDD 3.0 V as well, and writes doc/model_sweep.csv. The distribution is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Mean (LSB)
+     - Sigma (LSB)
+     - Worst of 100 (LSB)
+   * - INL
+     - tt
+     - 0.353
+     - 0.0034
+     - 0.364
+   * - INL
+     - slow
+     - 0.361
+     - 0.0044
+     - 0.376
+   * - INL
+     - fast
+     - 0.365
+     - 0.0041
+     - 0.379
+   * - INL
+     - fast, AVDD 3.0 V
+     - 0.367
+     - 0.0052
+     - 0.383
+   * - DNL
+     - tt
+     - 0.418
+     - 0.0068
+     - 0.450
+   * - DNL
+     - slow
+     - 0.425
+     - 0.0088
+     - 0.462
+   * - DNL
+     - fast
+     - 0.415
+     - 0.0060
+     - 0.443
+
+The output noise is an estimate from .noise, since ngspice has no noise in transient. The noise
+bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
+output noise from 1 Hz to the closed-loop bandwidth, without mismatch (``signoff run
+signoff/pelta.toml``, bench noise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Closed-loop bandwidth
+     - Output noise, 1 Hz to bandwidth
+     - Density at 10 kHz
+     - Source
+   * - tt
+     - 1.51 MHz
+     - 88.5 uV rms (0.050 LSB)
+     - 73.1 nV/rtHz
+     - extracted
+   * - slow
+     - 1.56 MHz
+     - 74.3 uV rms (0.042 LSB)
+     - 60.3 nV/rtHz
+     - extracted
+   * - fast
+     - 1.53 MHz
+     - 102.4 uV rms (0.058 LSB)
+     - 83.5 nV/rtHz
+     - extracted
+
+The flicker noise of the buffer's folding current sources dominates. The array's rppd units make
+20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).
+
+
+8. Decoder
+==========
+
+The decoder is checked in Icarus by a self-checking testbench, which loads every one of the 2048
+raw codes and compares the outputs with a reference written from the control word of section 4,
+and by a reset test, which counts unknown output bits with CODE and LOAD unknown around reset. It
+is hardened by the kit's stock OpenROAD flow with a 20 ns clock and timed after routing at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures
+below come from ``signoff run signoff/pelta.toml`` (benches logic and flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - Value
+     - Source
+   * - Testbench failures over 6153 checks (logic_bench)
+     - 0
+     - 0
+     - RTL
+   * - Unknown output bits after reset (logic_reset)
+     - 0
+     - 0
+     - RTL
+   * - Worst setup slack, slow and fast (flow_setup)
+     - 0 ns min
+     - 10.50 ns (slow Liberty)
+     - routed layout
+   * - Worst hold slack, slow and fast (flow_hold)
+     - 0 ns min
+     - 0.108 ns (fast Liberty)
+     - routed layout
+   * - Route violations (flow_drc)
+     - 0
+     - 0
+     - routed layout
+
+The routed decoder is 107.4 um square with 41 registers.
+
+
+9. Curves
+=========
+
+The curves below are drawn by tools/datasheet.py from the runs of ``make datasheet`` and
+``make model-sweep``. Figure 1 is the raw transfer of the whole macro at tt with the extracted
+array and its sorted steps over the span.
+
+.. image:: datasheet_transfer.png
+
+Figure 2 gives INL and DNL after trim at the three corners, without mismatch, from the model.
+
+.. image:: datasheet_linearity.png
+
+Figure 3 gives the largest INL and DNL after trim of each of 100 mismatch samples at each corner,
+from the model.
+
+.. image:: datasheet_sweep.png
+
+Figure 4 is the full-scale step of the whole macro at tt with the decoder running, and figure 5
+the loop gain and phase of the buffer in unity feedback into 10 pF at tt (schematic).
+
+.. image:: datasheet_step.png
+
+.. image:: datasheet_loop.png
+
+Figure 6 is the drawn string array.
+
+.. image:: pelta_array.png
+

@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# tracks.tcl  Routing tracks on the cell grid
+# ---------------------------------------------------------------------------
+# The cells' pins lie on a 0.48 um by 0.42 um grid, so every routing layer
+# gets tracks at those pitches.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}

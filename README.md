@@ -30,12 +30,14 @@ of the levels after trim, small at 85 C.
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and its worst value over the corners tt
-(3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), with the corner where the
+The datasheet (doc/datasheet.rst) gives the figures in full, raw and after trim apart. The table
+below follows it and gives each figure at the typical corner and its worst value over the corners
+tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), with the corner where the
 worst value lies. Every figure comes from `signoff run signoff/pelta.toml` or
 `signoff run signoff/pelta_array.toml` in CI. Source "extracted" means the string array was
 simulated from its extracted layout (capacitance only) and every other block from its schematic;
-"schematic" means no drawn block took part. Nothing here is after trim.
+"schematic" means no drawn block took part; "model" means the model of errors built from block
+runs with the extracted array. Rows down to the VREF current are raw, before trim.
 
 | Row | Limit | Typical | Worst | Worst at | Source |
 |-----|-------|---------|-------|----------|--------|
@@ -52,9 +54,15 @@ simulated from its extracted layout (capacitance only) and every other block fro
 | VREF current, code 1024 (iref) | reported | 20.5 uA | 18.8 to 22.5 uA | fast | extracted |
 | Level shifter delay, AVDD 3.6 V at slow (shifter_crossing, own row) | <= 20 ns | | 4.67 ns | sample 7 of 10 | schematic |
 | Level shifter rail error, same crossing (shifter_crossing_rails, own row) | <= 10 mV | | under 0.001 mV | every sample | schematic |
-| Post-trim INL and DNL (inl, dnl) | 0.5 and 0.9 LSB | not built yet | | | |
-| Model against transistors (model_agreement) | <= 0.25 LSB | not built yet | | | |
-| Decoder bench, reset test and flow (logic, flow) | 0 failures, slack >= 0 | not built yet | | | |
+| Post-trim INL, 10 samples a corner (inl, inl_stretch) | <= 0.5 LSB, stretch 0.4 LSB | 0.350 LSB | 0.377 LSB | fast, sample 10 | model |
+| Post-trim INL at fast with AVDD 3.0 V (inl_hot_low, own row) | <= 0.5 LSB | | 0.383 LSB | sample 5 | model |
+| Post-trim DNL, 10 samples a corner (dnl) | <= 0.9 LSB | 0.406 LSB | 0.439 LSB | slow, sample 10 | model |
+| Post-trim INL and DNL over 100 samples a corner (`make model-sweep`) | | 0.353 and 0.418 LSB mean at tt | 0.383 and 0.462 LSB | fast at 3.0 V, slow | model |
+| Model against 64 whole-macro operating points (model_agreement) | <= 0.25 LSB | 0.0001 LSB | 0.0048 LSB | fast | extracted |
+| Output noise at mid-scale, 1 Hz to 1.5 MHz, estimate from .noise | | 0.050 LSB rms | 0.058 LSB rms | fast | extracted |
+| Thermal noise of the array's rppd units at VOUT, 10 kHz (string_thermal, own row) | >= 10 nV/rtHz | 22.3 nV/rtHz | 20.5 nV/rtHz | slow | extracted |
+| Decoder testbench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL |
+| Decoder setup and hold slack at slow and fast with 5 % derate, route violations (flow_setup, flow_hold, flow_drc) | >= 0 ns, 0 | | 10.50 ns, 0.108 ns, 0 | slow, fast | routed layout |
 
 The drawn array (doc/pelta_array.png) has zero DRC errors in the kit's deck and matches its
 schematic in LVS. It is 233 um by 196.8 um (45850 um2) with 2.84 pF of extracted wiring
@@ -125,12 +133,17 @@ kit under `PDK_ROOT`:
 
 ```
 make          # installs the Python packages, builds the decoder image, its output table and the array layout
-make test     # runs the unit tests of the project's own measurements
+make test     # runs the unit tests of the project's own measurements, the model and the trim
 ```
 
-`make signoff` runs the sign-off of the macro and of the drawn array, `make pz` and
-`make crossing` the recorded runs outside CI (the latter takes about 20 minutes).
-`.ci/run` does all of this on a clean clone and prints the open items.
+`make signoff` runs the sign-off of the macro and of the drawn array. The runs outside CI are
+`make pz`, `make crossing` (about 20 minutes), `make flow` (the decoder through the stock flow),
+`make datasheet` (the runs and plots of the datasheet, about 15 minutes) and `make model-sweep`
+(the model over 100 mismatch samples at each corner, about an hour on four cores). `.ci/run`
+does the set-up, the sign-off and the tests on a clean clone and prints the open items.
+
+The production trim runs on its own: `python3 -m pelta.trim TRANSFER.csv MAP.hex` reads a
+tester's transfer of all 2048 raw codes and writes the map (datasheet, section 5).
 
 ## 6. Sign-off
 
@@ -138,10 +151,9 @@ The project needs the `signoff` command, which is installed on the machine and t
 It runs the benches of `signoff/pelta.toml` at each corner and over mismatch samples, and judges
 every figure against the specification's locked rows in `signoff/pelta.limits.toml` and the
 project's own rows. `signoff/pelta_array.toml` holds the drawn array's DRC, LVS, extraction and
-gap row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` (the model, the trim, the decoder's bench and flow, the datasheet, the faults
-that come with them, and three targets of the project's own that are not met yet), the verdict
-of the macro is SIGNOFF OPEN.
+gap row. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met
+stand in `signoff/pending`, which CI prints, and while one stands there the verdict of the macro
+is SIGNOFF OPEN.
 
 ## 7. Contents
 
@@ -150,9 +162,9 @@ of the macro is SIGNOFF OPEN.
 | spice/ | one block a file: pelta_tgate, pelta_levelshift, pelta_array, pelta_interp, pelta_buffer, pelta_bias, and the level pelta_core |
 | layout/ | the Magic Tcl script that draws pelta_array, and the step that adds EXTBlock to its GDS |
 | rtl/ | the decoder and the program that writes its output table |
-| benches/ | ngspice decks of the benches |
-| pelta/ | measurement code, the step bench, the bench drive and the crossing runner |
+| benches/ | ngspice decks of the benches, and the decoder's own testbenches in benches/logic/ |
+| pelta/ | the model of errors and noise, the production trim, the command benches (model, agreement, step, decoder, flow) and the measurement code |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests, test cases and planted faults |
-| tools/ | the crossing configuration and the script that draws doc/pelta_array.png |
-| doc/ | design review, design notes and the picture of the drawn array |
+| tools/ | the decoder's flow settings, the crossing configuration, and the scripts that draw the datasheet's plots and doc/pelta_array.png |
+| doc/ | datasheet, design review, design notes, the model sweep's summary and the plots |
