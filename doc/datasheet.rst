@@ -172,7 +172,8 @@ The decoder resets to the decode of raw code 0.
 ==================
 
 The tester measures all 2048 raw levels at 27 C and AVDD 3.3 V and writes them as a CSV file of
-``code,volts`` lines in any order. ``python3 -m pelta.trim TRANSFER.csv MAP.hex`` sorts the
+``code,volts`` lines in any order, where lines that start with ``#`` are comments.
+``python3 -m pelta.trim TRANSFER.csv MAP.hex`` sorts the
 levels and chooses the raw codes of codes 0 and 1023 first, as the levels nearest 0.1 V and
 1.9 V. Every other code C targets the point C/1023 of the way along the line through those two
 measured levels and takes the raw code whose level lies nearest it, found by binary search. At

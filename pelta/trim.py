@@ -45,7 +45,11 @@ class Figures:
 # ---------------------------------------------------------------- transfer
 
 def read_transfer(path):
-    """The 2048 levels of a tester's `code,volts` file, indexed by raw code."""
+    """The 2048 levels of a tester's `code,volts` file, indexed by raw code.
+
+    Blank lines and lines that start with # are skipped, and one header line
+    `code,volts` may come before the first level.
+    """
     path = Path(path)
     found = {}
     header_allowed = True
@@ -54,7 +58,7 @@ def read_transfer(path):
             reader = csv.reader(stream)
             for row in reader:
                 line = reader.line_num
-                if not row or (len(row) == 1 and not row[0].strip()):
+                if not row or (len(row) == 1 and not row[0].strip()) or row[0].lstrip().startswith("#"):
                     continue
                 fields = [field.strip() for field in row]
                 if header_allowed and [field.lower() for field in fields] == HEADER:

@@ -129,8 +129,17 @@ def test_nominal_figures():
 
 def test_shuffled_file_holds_the_nominal_levels():
     text = SHUFFLED.read_bytes()
-    assert b"\r\n\r\n" in text and text.startswith(b"code,volts\r\n")
+    assert b"\r\n\r\n" in text and b"\r\ncode,volts\r\n" in text and text.startswith(b"# Written by")
     assert trim.read_transfer(SHUFFLED) == pytest.approx(nominal_levels(), abs=1e-12)
+
+
+def test_comment_lines_are_skipped(tmp_path):
+    path = write_transfer(tmp_path / "commented.csv", nominal_levels())
+    lines = path.read_text().splitlines()
+    lines.insert(0, "# lot 7, wafer 3")
+    lines.insert(700, "  # retest from here")
+    path.write_text("\n".join(lines) + "\n")
+    assert trim.read_transfer(path) == pytest.approx(nominal_levels(), abs=1e-12)
 
 
 def test_shuffled_file_gives_the_nominal_map():
