@@ -70,12 +70,15 @@ pz: all
 crossing: all
 	$(PYTHON) -m pelta.crossings run
 
-# Model over 100 mismatch samples at each corner, summarised for the datasheet
+# Model over 100 mismatch samples at each corner at its own AVDD, and at fast
+# with AVDD 3.0 V, summarised for the datasheet
 SWEEP_JOBS ?= 4
+SWEEP_AT   := tt:3.3 slow:3.0 fast:3.6,3.0
 model-sweep: all
-	for corner in tt slow fast; do \
+	for point in $(SWEEP_AT); do \
+		corner=$${point%%:*}; \
 		signoff sim $(CONFIG) model --corner $$corner --samples 100 -j $(SWEEP_JOBS) \
-			--out $(BUILD)/sweep/model_$$corner || exit 1; \
+			--at vdd=$${point#*:} --out $(BUILD)/sweep/model_$$corner || exit 1; \
 	done
 	$(PYTHON) tools/datasheet.py sweep
 

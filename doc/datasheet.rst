@@ -310,43 +310,43 @@ mismatch samples at each corner. The typical value is the tt corner without mism
    * - INL (inl)
      - 0.5 LSB max
      - 0.350 LSB
-     - 0.377 LSB
-     - fast, sample 10
+     - 0.367 LSB
+     - slow, sample 10
      - model
    * - INL, stretch (inl_stretch)
      - 0.4 LSB max
      - 0.350 LSB
-     - 0.377 LSB
-     - fast, sample 10
+     - 0.367 LSB
+     - slow, sample 10
      - model
    * - INL at fast with AVDD 3.0 V (inl_hot_low)
      - 0.5 LSB max
      -
-     - 0.383 LSB
-     - sample 5
+     - 0.374 LSB
+     - sample 10
      - model
    * - DNL (dnl)
      - 0.9 LSB max
-     - 0.406 LSB
-     - 0.439 LSB
+     - 0.407 LSB
+     - 0.440 LSB
      - slow, sample 10
      - model
    * - Offset of code 0 from 0.1 V
      -
-     - 0.53 mV
-     - -0.96 to 0.77 mV
+     - 0.54 mV
+     - -0.92 to 0.85 mV
      - fast and slow, 100 samples
      - model
    * - Gain error of the trimmed span
      -
      - -0.020 %
-     - -0.065 to 0.061 %
-     - slow, 100 samples
+     - -0.063 to 0.061 %
+     - slow and fast, 100 samples
      - model
    * - Model against 64 whole-macro operating points (model_agreement)
      - 0.25 LSB max
      - 0.0001 LSB
-     - 0.0048 LSB
+     - 0.0047 LSB
      - fast
      - extracted
 
@@ -369,38 +369,43 @@ corner with AVDD 3.0 V as well, and writes doc/model_sweep.csv. The distribution
    * - INL
      - tt
      - 0.353
-     - 0.0034
-     - 0.364
+     - 0.0036
+     - 0.371
    * - INL
      - slow
      - 0.361
-     - 0.0044
-     - 0.376
+     - 0.0046
+     - 0.378
    * - INL
      - fast
-     - 0.365
-     - 0.0041
-     - 0.379
+     - 0.363
+     - 0.0045
+     - 0.384
    * - INL
      - fast, AVDD 3.0 V
      - 0.367
-     - 0.0052
-     - 0.383
+     - 0.0058
+     - 0.384
    * - DNL
      - tt
-     - 0.418
-     - 0.0068
-     - 0.450
+     - 0.419
+     - 0.0063
+     - 0.447
    * - DNL
      - slow
-     - 0.425
-     - 0.0088
+     - 0.427
+     - 0.0084
      - 0.462
    * - DNL
      - fast
-     - 0.415
-     - 0.0060
-     - 0.443
+     - 0.417
+     - 0.0058
+     - 0.440
+   * - DNL
+     - fast, AVDD 3.0 V
+     - 0.428
+     - 0.0108
+     - 0.460
 
 The output noise is an estimate from .noise, since ngspice has no noise in transient. The noise
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
@@ -416,19 +421,19 @@ signoff/pelta.toml``, bench noise).
      - Density at 10 kHz
      - Source
    * - tt
-     - 1.51 MHz
-     - 88.5 uV rms (0.050 LSB)
-     - 73.1 nV/rtHz
+     - 1.56 MHz
+     - 84.0 uV rms (0.048 LSB)
+     - 68.8 nV/rtHz
      - extracted
    * - slow
-     - 1.56 MHz
-     - 74.3 uV rms (0.042 LSB)
-     - 60.3 nV/rtHz
+     - 1.57 MHz
+     - 70.3 uV rms (0.040 LSB)
+     - 58.1 nV/rtHz
      - extracted
    * - fast
-     - 1.53 MHz
-     - 102.4 uV rms (0.058 LSB)
-     - 83.5 nV/rtHz
+     - 1.63 MHz
+     - 97.3 uV rms (0.055 LSB)
+     - 76.5 nV/rtHz
      - extracted
 
 The flicker noise of the buffer's folding current sources dominates. The array's rppd units make

@@ -216,8 +216,8 @@ node faster than its sink can take it, so one folding cascode carries under 0.1 
 (slow) to 162 ns (fast) over the two edges of the amplifier step, whatever the ratio of sink to
 tail. Through the slew itself, from 0.3 us after each edge until the output first reaches its
 final level, both cascodes carry at least 1.58 uA. The whole-circuit step shows the edge as a
-kick of 17 mV against the falling step at slow (18 mV before), with no undershoot after it. This
-is not fixed. Slower input edges or a much larger sink current would be needed.
+kick of 17 mV against the falling step at slow (18 mV before), with no undershoot after it. The
+cause and its fix are in 1.29.
 
 1.23 Planted buffer fault no longer caught
 ------------------------------------------
@@ -277,6 +277,31 @@ LOAD as false, so an unknown LOAD never spoils the code register there. Gates co
 otherwise, so the reset test releases reset with LOAD low and proves nothing about an unknown
 LOAD at gate level.
 
+1.29 Input edges coupled through the pairs' bodies
+--------------------------------------------------
+
+The folding cascode starvation of 1.22 came from the pairs' bodies, which sat on their own
+sources. In weak inversion most of a pair device's gate capacitance is to its body, so a 1.8 V
+input edge lifted the pair sources by 220 mV, and the xf devices passed that charge into the
+mirror-side folding node xm, which rose from 0.22 V to 0.91 V and cut xkl off for 130 ns at tt.
+The sinks could only take out their spare 0.95 uA. With the bodies of all 32 pair devices on
+AVDD the sources rise by 40 mV, and a 0.15 pF MIM capacitor from xm to AVSS takes the charge that
+the gate-to-source overlap still couples. Neither cascode now carries under 0.1 uA at any time of
+the amplifier step (least 0.28 uA at slow). The capacitor lowers xm's pole and costs 2.5 dB of
+gain margin at slow, and 0.29 pF cost 3.2 dB, so the smaller one is used. The bodies on AVDD
+give the pairs body effect. Their sources sit at 1.41 V with VOUT at 0.1 V and at 2.74 V with
+VOUT at 1.9 V at tt (0.70 V and 2.50 V before), and every tail keeps its margin. Both devices of a
+unit share source and body, so the weights do not change.
+
+1.30 AVDD current over the aim
+------------------------------
+
+The AVDD current read 25.3 uA at tt against the project's aim of 25 uA, and the output stage's
+idle current of 10.7 uA was its largest branch. The output devices are now 30 fingers of the
+replica width instead of 32, so each finger still copies its replica, and the macro draws
+24.65 uA at tt. Every whole-circuit operating point converged at the three corners with this
+stage, so the fragility of 1.21 did not come back.
+
 2. Recorded runs
 ================
 
@@ -285,11 +310,12 @@ These runs are kept outside CI. The figures below are from the schematic.
 2.1 Pole and zero of the buffer loop
 ------------------------------------
 
-``make pz`` runs the pz bench at tt. With the folded cascode of 1.18 it reads a folding-node
-conductance of 62.9 uS against 145.4 fF, which places the folding-node pole at 68.8 MHz, and a
-cascode transconductance of 51.1 uS, which places the compensation zero at 2.54 MHz. The loop
-bench gives a unity-gain frequency of 1.78 MHz to 1.82 MHz at tt, so the pole lies 38 times above
-it. The first buffer read a pole of 24.4 MHz and a zero of 3.96 MHz.
+``make pz`` runs the pz bench at tt. With the folded cascode of 1.18 and the pairs of 1.29 it
+reads a folding-node conductance of 62.9 uS against 157.8 fF, which places the folding-node pole
+at 63.4 MHz, and a cascode transconductance of 51.2 uS, which places the compensation zero at
+2.54 MHz. The loop bench gives a unity-gain frequency of 1.93 MHz to 1.99 MHz at tt, so the pole
+lies 32 times above it. Before 1.29 the pole read 68.8 MHz against 145.4 fF, and the first buffer
+read a pole of 24.4 MHz and a zero of 3.96 MHz.
 
 2.2 Crossings of the ranges
 ---------------------------
@@ -304,81 +330,272 @@ and shifter run nominal and with 10 mismatch samples, the others nominal. The ar
 from its schematic there; its extraction holds capacitance only, so its levels are the same.
 
 The table gives each figure as the range over its runs (and over VOUT 0.1, 1.0 and 1.9 V for the
-loop). Every run ended clean and met every row of the project.
+loop). Every run ended clean and met every row of the project. The table is from the design with
+the changes of 1.29 and 1.30.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Unit
+     - Limit
      - slow
      - ff_hot_low
      - ss_bcs
      - ff_wcs
      - sf
      - fs
-   * - Gap, ideal interpolation (LSB)
-     - 0.698 to 0.702
-     - 0.698 to 0.702
-     - 0.698 to 0.702
-     - 0.699 to 0.702
-     -
-     -
-   * - Drift from the trim condition (LSB)
-     - 0.021 to 0.022
-     - 0.034
-     - 0.026 to 0.027
-     - 0.049
-     -
-     -
-   * - Loop gain (dB)
-     - 109.0 to 126.1
-     - 94.2 to 120.0
-     - 109.0 to 126.1
-     - 85.9 to 112.8
-     -
-     -
-   * - Phase margin (deg)
-     - 78.5 to 79.0
-     - 78.4 to 78.5
-     - 75.0 to 75.8
-     - 82.0 to 82.1
-     -
-     -
-   * - Gain margin (dB)
-     - 15.7 to 17.2
-     - 16.7 to 17.7
-     - 14.6 to 16.2
-     - 18.3 to 19.2
-     -
-     -
-   * - Amplifier step, rise / fall (us)
-     - 2.67 / 1.78
-     - 2.27 / 1.56
-     - 2.20 / 1.43
-     - 2.69 / 1.90
-     -
-     -
-   * - Least saturation margin (mV)
-     - 84.1
-     - 59.3
-     - 84.1
-     - 61.2
-     -
-     -
-   * - Shifter delay (ns)
-     - 5.11 to 5.16
-     - 5.30 to 5.39
-     - 4.81 to 4.86
-     - 4.52 to 4.60
-     - 4.12 to 4.17
-     - 3.73 to 3.78
-   * - Shifter rail error (mV)
-     - under 0.001
-     - under 0.001
-     - under 0.001
-     - under 0.001
-     - under 0.001
-     - under 0.001
+     - slow, AVDD 3.6 V
+   * - Largest gap in the sorted raw transfer, ideal interpolation
+     - LSB
+     - at most 0.85
+     - 0.6984..0.7017
+     - 0.6982..0.7016
+     - 0.6983..0.7015
+     - 0.6988..0.7019
+     - 
+     - 
+     - 
+   * - Segment overlap
+     - mV
+     - reported
+     - 78.11..78.45
+     - 78.04..78.39
+     - 78.04..78.39
+     - 78.13..78.53
+     - 
+     - 
+     - 
+   * - VREF current of the string
+     - uA
+     - reported
+     - 18.79..18.83
+     - 22.47..22.52
+     - 22.9..22.95
+     - 18.44..18.48
+     - 
+     - 
+     - 
+   * - Top tap A8 of the MSB string
+     - V
+     - reported
+     - 1.966..1.968
+     - 1.965..1.967
+     - 1.965..1.967
+     - 1.966..1.968
+     - 
+     - 
+     - 
+   * - Drop across the closed MSB switches
+     - mV
+     - reported
+     - 0.1599..0.1634
+     - 0.1616..0.164
+     - 0.1949..0.1991
+     - 0.09982..0.1014
+     - 
+     - 
+     - 
+   * - Leakage of an open MSB switch
+     - nA
+     - reported
+     - 6.118e-06..6.217e-06
+     - 0.3041..0.405
+     - 6.118e-06..6.217e-06
+     - 0.6364..0.6366
+     - 
+     - 
+     - 
+   * - Peak on-resistance of an MSB switch
+     - Ohm
+     - reported
+     - 78.32..79.52
+     - 64.2..65.91
+     - 78.3..79.51
+     - 48.29..49.49
+     - 
+     - 
+     - 
+   * - Largest raw level drift from the trim condition, gain and offset taken out
+     - LSB
+     - reported
+     - 0.02141..0.02219
+     - 0.03359..0.03437
+     - 0.02612..0.02702
+     - 0.0485..0.04891
+     - 
+     - 
+     - 
+   * - VREF current of the string at the trim condition
+     - uA
+     - reported
+     - 18.62..18.66
+     - 22.7..22.75
+     - 22.7..22.75
+     - 18.62..18.66
+     - 
+     - 
+     - 
+   * - Buffer open-loop DC gain
+     - dB
+     - at least 70
+     - 109..126.2
+     - 94.93..120.4
+     - 109..126.2
+     - 86.99..113.5
+     - 
+     - 
+     - 
+   * - Buffer phase margin in unity feedback into 10 pF
+     - deg
+     - at least 55
+     - 75.77..77.2
+     - 75.39..76.53
+     - 71.76..73.78
+     - 79.6..80.04
+     - 
+     - 
+     - 
+   * - Buffer gain margin in unity feedback into 10 pF
+     - dB
+     - at least 10
+     - 12.81..14.37
+     - 13.86..15.08
+     - 12.09..13.7
+     - 15.06..16.01
+     - 
+     - 
+     - 
+   * - Unity-gain frequency of the loop
+     - MHz
+     - reported
+     - 2.099..2.191
+     - 1.816..1.899
+     - 2.57..2.693
+     - 1.568..1.61
+     - 
+     - 
+     - 
+   * - Buffer step 0.1 V to 1.9 V, settled to 0.5 LSB
+     - us
+     - at most 5
+     - 2.389
+     - 2.027
+     - 1.966
+     - 2.406
+     - 
+     - 
+     - 
+   * - Buffer step 1.9 V to 0.1 V, settled to 0.5 LSB
+     - us
+     - at most 5
+     - 2.045
+     - 1.748
+     - 1.654
+     - 2.104
+     - 
+     - 
+     - 
+   * - AVDD current of the buffer and bias before the step
+     - uA
+     - reported
+     - 21.82
+     - 23.28
+     - 21.82
+     - 24.86
+     - 
+     - 
+     - 
+   * - Least saturation margin of the signal path
+     - mV
+     - reported
+     - 84.05..84.26
+     - 59.24..59.49
+     - 84.05..84.26
+     - 61.21..61.43
+     - 
+     - 
+     - 
+   * - Least saturation margin of the output pair
+     - mV
+     - reported
+     - 9.169..997.4
+     - -38.7..954.8
+     - 9.169..997.4
+     - -41..1553
+     - 
+     - 
+     - 
+   * - Least current of the class-AB devices
+     - uA
+     - reported
+     - 0.9462..1.437
+     - 1.235..1.579
+     - 0.9462..1.437
+     - 1.353..1.527
+     - 
+     - 
+     - 
+   * - Idle current of the output NMOS
+     - uA
+     - reported
+     - 7.651..9.805
+     - 8.643..10.3
+     - 7.651..9.805
+     - 9.773..11.59
+     - 
+     - 
+     - 
+   * - Level shifter delay, both edges
+     - ns
+     - at most 20
+     - 5.108..5.162
+     - 5.298..5.386
+     - 4.814..4.864
+     - 4.522..4.598
+     - 4.115..4.17
+     - 3.731..3.776
+     - 
+   * - Level shifter output distance from its rails
+     - mV
+     - at most 10
+     - 7.693e-09..7.825e-09
+     - 0.0001031..0.0001225
+     - 7.691e-09..7.824e-09
+     - 0.0001258..0.0001449
+     - 1.009e-06..1.03e-06
+     - 1.695e-08..1.732e-08
+     - 
+   * - Largest excursion past the final level after the output first reaches it, each direction
+     - mV
+     - at most 5
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 0.0654..0.2478
+   * - Settled levels of the step against the operating points of its codes
+     - LSB
+     - at most 0.5
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 0
+   * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB
+     - us
+     - at most 5
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 1.985..2.328
 
 The drift at ff_wcs, 0.049 LSB, lies 0.001 LSB inside the project's row. Worst-case resistors raise
 the impedance of the string nodes, so the PMOS junction leakage of 1.13 moves the levels further
@@ -386,8 +603,8 @@ there. No locked corner pairs ff and 85 C with worst-case resistors, so this cas
 must be read again after any change of the MSB switches.
 
 The target also runs the whole-circuit step at the slow corner with AVDD 3.6 V (DVDD stays
-1.08 V). The output settles in 2.57 us rising and 1.73 us falling, goes at most 0.46 mV past its
-final level, and its settled levels match the operating points of codes 82 and 1994.
+1.08 V). The output settles in 2.33 us rising and 1.99 us falling, goes at most 0.25 mV past its
+final level, and its settled levels match the operating points of its codes.
 
 2.3 Saturation margins
 ----------------------
@@ -396,7 +613,8 @@ The margins bench takes an operating point of the interpolator, buffer and bias 
 at VOUT 0.1, 1.0 and 1.9 V and prints the least margin VDS - VDSAT (PSP's vdss, which falls to a
 few UT in weak inversion) over every device, with the output pair apart. The table gives the runs
 ``signoff sim signoff/pelta.toml margins --corner tt,slow,fast --samples 0`` and the margins rows
-of ``make crossing``.
+of ``make crossing``, read again after the changes of 1.29 and 1.30, which moved no figure
+by more than 0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +664,7 @@ not met and is left as it is. The gain row still holds there (85.9 dB at fast).
 
 The margins bench also prints the AVDD current of each branch at VOUT 1.0 V. At tt the branches
 add up to the block's AVDD current (``signoff sim signoff/pelta.toml margins --corner tt
---samples 0``). The power bench reads 25.31 uA for the whole macro at code 1024 in CI.
+--samples 0``), here with the 30-finger output stage of 1.30.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +683,7 @@ add up to the block's AVDD current (``signoff sim signoff/pelta.toml margins --c
      - 6.43
    * - Output stage idle
      - xb.xop
-     - 10.72
+     - 10.05
    * - Monticelli legs
      - xbias.xapt, xbias.xaop
      - 0.56
@@ -474,38 +692,45 @@ add up to the block's AVDD current (``signoff sim signoff/pelta.toml margins --c
      - 0.86
    * - Total
      -
-     - 25.37
+     - 24.69
 
-The 25 uA aim is missed by 0.4 uA. Two fewer output fingers would save about 0.6 uA, but were not
-taken because every change of the stage reopens 1.21.
+The block draws 23.04 uA at slow and 26.06 uA at fast. With 32 output fingers it drew 25.37 uA
+at tt, over the project's aim of 25 uA.
 
 2.5 Folding currents in the amplifier step
 ------------------------------------------
 
 The ampstep bench steps the buffer between 0.1 V and 1.9 V in unity feedback and prints the least
 current of each folding cascode over both steps, the time that either carries under 0.1 uA, and
-the least current through the slew itself (``signoff sim signoff/pelta.toml ampstep --corner C
---samples 0``).
+the least current through the slew itself (``signoff sim signoff/pelta.toml ampstep --corner
+tt,slow,fast --samples 0``), with the pairs' bodies on AVDD and the capacitor on xm of 1.29.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Settling rise / fall (us)
+     - Least current, edges included (uA)
      - Least current through the slew (uA)
-     - Time under 0.1 uA at the edges (ns)
+     - Time under 0.1 uA (ns)
    * - slow
-     - 2.67 / 1.78
-     - 1.58
-     - 145
+     - 2.39 / 2.05
+     - 0.28
+     - 1.10
+     - 0
    * - tt
-     - 2.44 / 1.67
-     - 1.74
-     - 155
+     - 2.18 / 1.88
+     - 0.35
+     - 1.21
+     - 0
    * - fast
-     - 2.21 / 1.52
-     - 1.88
-     - 162
+     - 1.97 / 1.70
+     - 0.40
+     - 1.31
+     - 0
+
+Before 1.29 one cascode carried under 0.1 uA for 145 ns (slow) to 162 ns (fast) at the input
+edges.
 
 2.6 Model against the whole macro
 ---------------------------------
@@ -514,7 +739,7 @@ The agreement bench builds the model's raw transfer from the block decks at the 
 raw codes with a fixed seed from those whose model levels lie inside 0.1 V to 1.9 V, and compares
 each with an operating point of the whole macro, whose decoder drive replays the decoder RTL
 (``signoff sim signoff/pelta.toml agree --corner C --samples 0``, extracted array). The model
-reads the whole macro to 0.00009 LSB at tt, 0.00024 LSB at slow and 0.0048 LSB at fast. The
+reads the whole macro to 0.00008 LSB at tt, 0.00032 LSB at slow and 0.0047 LSB at fast. The
 difference at fast comes from junction leakage at 85 C, which the buffer's block bench draws
 through 20 kOhm and the macro through the string. The four codes printed apart (0, 32, 64 and
 2047) disagree by up to 28 LSB at code 0, because the model holds the buffer's table at its
@@ -541,22 +766,22 @@ largest share below 10 kHz and dominates the integral.
      - Density at 10 kHz (nV/rtHz)
      - rppd units of the array at 10 kHz (nV/rtHz)
    * - tt
-     - 1.51
-     - 88.5
-     - 0.050
-     - 73.1
+     - 1.56
+     - 84.0
+     - 0.048
+     - 68.8
      - 22.3
    * - slow
-     - 1.56
-     - 74.3
-     - 0.042
-     - 60.3
+     - 1.57
+     - 70.3
+     - 0.040
+     - 58.1
      - 20.5
    * - fast
-     - 1.53
-     - 102.4
-     - 0.058
-     - 83.5
+     - 1.63
+     - 97.3
+     - 0.055
+     - 76.5
      - 23.2
 
 The array's 99 rppd units make thermal noise in .noise. Together they give 20.5 to 23.2 nV/rtHz
@@ -610,10 +835,81 @@ figure that each one moves, from the runs named.
 2.10 Model over 100 mismatch samples
 ------------------------------------
 
-``make model-sweep`` runs the model bench over 100 mismatch samples at each corner, and with AVDD
-3.0 V beside each corner, and tools/datasheet.py summarises the rows inl and dnl into
+``make model-sweep`` runs the model bench over 100 mismatch samples at each corner, and at the
+fast corner with AVDD 3.0 V as well, and tools/datasheet.py summarises the rows inl and dnl into
 doc/model_sweep.csv and doc/datasheet_sweep.png. Every sample met every row. The largest INL was
-0.383 LSB (fast, AVDD 3.0 V) and the largest DNL 0.462 LSB (slow), so the stretch row of 0.4 LSB
-held as well. The raw gap of the model, which takes the interpolator's unit weights of each
-sample, reached 0.758 LSB (slow) against 0.701 LSB for the array with ideal interpolation. The
-buffer's offset spread over -4.9 mV to 4.5 mV, which the trim takes out with the end points.
+0.384 LSB (fast, at AVDD 3.6 V and 3.0 V) and the largest DNL 0.462 LSB (slow), so the stretch
+row of 0.4 LSB held as well. The raw gap of the model, which takes the interpolator's unit weights
+of each sample, reached 0.756 LSB (slow) against 0.702 LSB for the array with ideal
+interpolation. The buffer's offset spread over -5.7 mV to 5.0 mV, which the trim takes out with
+the end points.
+
+2.11 Attempts at the project's own targets
+------------------------------------------
+
+Three targets of the project's own were open after the corners were closed. Each attempt below
+is a change of the blocks in a copy of the project, run with ``signoff sim signoff/pelta.toml
+BENCH --corner tt,slow,fast --samples 0`` for the margins, loop and ampstep benches, and for a
+change that was kept also step, transfer and power.
+
+The output NMOS at VOUT 0.1 V was to hold 50 mV of saturation margin. Its drain voltage is the
+output, and PSP's vdss does not fall below 3.9 UT however weakly the device is inverted (101 mV
+at tt, 79 mV at slow and 121 mV at fast, read from a bench that steps VGS at VDS 0.1 V), so no
+size or bias can give more than -1 mV at tt, +21 mV at slow and -21 mV at fast. Three attempts
+confirmed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Margin at VOUT 0.1 V, tt / slow / fast (mV)
+   * - Design
+     -
+     - -17.7 / +9.2 / -41.1
+   * - M1
+     - output NMOS and its replicas twice as wide at the same current ratio
+     - -14.4 / +8.8 / -35.2
+   * - M2
+     - wider replicas alone, for a lower idle current
+     - -16.7 / +8.9 / -39.1
+   * - M3
+     - output NMOS and replicas at L 0.5 um
+     - -15.6 / +11.0 / -39.3
+
+The target stays open in the pending list with its best figure. The gain row holds at 0.1 V.
+
+The folding cascodes were to carry current through the whole amplifier step, input edges
+included. The kept change is F4 (1.29).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Time under 0.1 uA, tt / slow / fast (ns)
+     - Least gain margin (dB)
+   * - Design
+     -
+     - 155 / 145 / 162
+     - 15.7
+   * - F1
+     - pair bodies on AVDD
+     - 7.7 / 11.3 / 3.9
+     - 14.3
+   * - F2
+     - F1 and folding sinks of 24 tail units
+     - 0 at slow
+     - not run, since it adds 2.2 uA
+   * - F3
+     - F1 and 0.29 pF from xm to AVSS
+     - 0 / 0 / 0
+     - 12.5
+   * - F4
+     - F1 and 0.15 pF from xm to AVSS
+     - 0 / 0 / 0
+     - 13.2
+
+The AVDD current was to stay under 25 uA at tt. The first attempt, I1 (1.30), met it at
+24.65 uA and was kept. Each kept change was run alone through every bench at the three corners,
+and the two together are judged by CI.

@@ -20,6 +20,8 @@ xmr   xp    vbn   avss  avss sg13_hv_nmos w=52u  l=4u  ng=40
 * wide for a folding-node pole far above the unity-gain frequency
 xkl   pm    vbnc  xm    avss sg13_hv_nmos w=8u   l=1u
 xkr   gb    vbnc  xp    avss sg13_hv_nmos w=8u   l=1u
+* 0.15 pF holds xm down when an input edge couples charge into it
+xcxm  xm    avss              cap_cmim     w=10u   l=10u
 
 * ------------------------------------------------------------ class-AB control
 * six fingers of the replicas in pelta_bias
@@ -35,9 +37,9 @@ xsr   tr    pm    avdd  avdd sg13_hv_pmos w=22u  l=1u
 xcr   ga    vbc   tr    avdd sg13_hv_pmos w=8u   l=1u
 
 * ------------------------------------------------------------ output stage
-* 32 fingers of the replicas, about 10 uA idle
-xop   vout  ga    avdd  avdd sg13_hv_pmos w=73u  l=1u  ng=32
-xon   vout  gb    avss  avss sg13_hv_nmos w=36.6u l=1u ng=32
+* 30 fingers of the replicas, about 10 uA idle
+xop   vout  ga    avdd  avdd sg13_hv_pmos w=68.44u l=1u ng=30
+xon   vout  gb    avss  avss sg13_hv_nmos w=34.31u l=1u ng=30
 
 * ------------------------------------------------------------ compensation
 * 3.2 pF into the output-side folding node

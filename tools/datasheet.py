@@ -124,35 +124,63 @@ def plot_loop():
 
 # ---------------------------------------------------------------- model sweep
 
+OWN_VDD = {"tt": 3.3, "slow": 3.0, "fast": 3.6}
+SWEEP_CONDITIONS = {("tt", 3.3): "tt", ("slow", 3.0): "slow", ("fast", 3.6): "fast",
+                    ("fast", 3.0): "fast, AVDD 3.0 V"}
+
+
+def condition(where):
+    """(corner, AVDD) of a values.csv place such as 'fast vdd=3.0 sample 7' or 'tt sample 3'."""
+    words = where.split(" sample")[0].split()
+    vdd = OWN_VDD.get(words[0])
+    for word in words[1:]:
+        if word.startswith("vdd="):
+            vdd = float(word[4:])
+    return words[0], vdd
+
+
 def sweep_values():
-    """{(row, corner): [values]} of the inl and dnl rows over every sample, and
-    of inl_hot_low at the fast corner, whose runs take AVDD 3.0 V."""
-    found = {}
+    """{(figure, condition): [values]} of INL and DNL over every sample.
+
+    INL comes from the rows inl and inl_hot_low, which judge one run twice
+    where both apply, so each run is counted once.
+    """
+    runs = {}
     for corner in CORNERS:
         path = SWEEP / f"model_{corner}" / "spec" / "values.csv"
         if not path.is_file():
             raise SystemExit(f"datasheet: {path} is missing; run make model-sweep")
         with path.open() as handle:
             for row in csv.DictReader(handle):
-                if row["row"] in ("inl", "dnl") or (row["row"] == "inl_hot_low" and corner == "fast"):
-                    found.setdefault((row["row"], corner), []).append(float(row["value"]))
+                figure = {"inl": "inl", "inl_hot_low": "inl", "dnl": "dnl"}.get(row["row"])
+                label = SWEEP_CONDITIONS.get(condition(row["where"]))
+                if figure and label:
+                    runs[(figure, label, row["where"])] = float(row["value"])
+    found = {}
+    for (figure, label, _), value in runs.items():
+        found.setdefault((figure, label), []).append(value)
+    missing = [label for label in SWEEP_CONDITIONS.values() if ("dnl", label) not in found]
+    if missing:
+        raise SystemExit(f"datasheet: the sweep holds no runs for {', '.join(missing)}")
     return found
 
 
 def summarise_sweep():
     found = sweep_values()
     lines = ["# Written by tools/datasheet.py sweep from the runs of make model-sweep",
-             "row,corner,samples,mean_lsb,sigma_lsb,worst_lsb"]
-    for (row, corner), values in sorted(found.items()):
-        lines.append(f"{row},{corner},{len(values)},{statistics.mean(values):.4f},"
-                     f"{statistics.stdev(values):.4f},{max(values):.4f}")
+             "row,condition,samples,mean_lsb,sigma_lsb,worst_lsb"]
+    for condition in SWEEP_CONDITIONS.values():
+        for row in ("inl", "dnl"):
+            values = found[(row, condition)]
+            lines.append(f"{row},{condition},{len(values)},{statistics.mean(values):.4f},"
+                         f"{statistics.stdev(values):.4f},{max(values):.4f}")
     (DOC / "model_sweep.csv").write_text("\n".join(lines) + "\n")
     print("wrote doc/model_sweep.csv")
 
     figure, axes = plt.subplots(1, 2, figsize=SIZE)
     for axis, row, limit in ((axes[0], "inl", 0.5), (axes[1], "dnl", 0.9)):
-        for corner in CORNERS:
-            axis.hist(found[(row, corner)], bins=20, histtype="step", label=corner)
+        for condition in SWEEP_CONDITIONS.values():
+            axis.hist(found[(row, condition)], bins=20, histtype="step", label=condition)
         axis.axvline(limit, color="red", linewidth=0.8)
         axis.set_xlabel(f"largest {row.upper()} after trim (LSB)")
         axis.legend(fontsize=7)

@@ -11,7 +11,8 @@ three segments. A 3-bit MSB string of split unit resistors (rA, rB) connects a 4
 across segments that overlap by 64 raw codes, so every MSB transition is a small negative jump and
 no level is ever missing. A 4-bit interpolating amplifier, which is also the output buffer, divides
 each ISB step into 16 raw steps of 1.23 mV (0.70 LSB). Its first stage is a folded cascode with
-fixed folding sinks under a PMOS mirror, so neither branch cuts off in a full-scale slew. The MSB
+fixed folding sinks under a PMOS mirror, so neither branch cuts off in a full-scale slew, and
+the input pairs' bodies sit on AVDD, so an input edge does not couple into a folding node. The MSB
 switches sit in an n-well tied to VREF, which keeps their junction leakage, and with it the drift
 of the levels after trim, small at 85 C.
 
@@ -54,12 +55,12 @@ runs with the extracted array. Rows down to the VREF current are raw, before tri
 | VREF current, code 1024 (iref) | reported | 20.5 uA | 18.8 to 22.5 uA | fast | extracted |
 | Level shifter delay, AVDD 3.6 V at slow (shifter_crossing, own row) | <= 20 ns | | 4.67 ns | sample 7 of 10 | schematic |
 | Level shifter rail error, same crossing (shifter_crossing_rails, own row) | <= 10 mV | | under 0.001 mV | every sample | schematic |
-| Post-trim INL, 10 samples a corner (inl, inl_stretch) | <= 0.5 LSB, stretch 0.4 LSB | 0.350 LSB | 0.377 LSB | fast, sample 10 | model |
-| Post-trim INL at fast with AVDD 3.0 V (inl_hot_low, own row) | <= 0.5 LSB | | 0.383 LSB | sample 5 | model |
-| Post-trim DNL, 10 samples a corner (dnl) | <= 0.9 LSB | 0.406 LSB | 0.439 LSB | slow, sample 10 | model |
-| Post-trim INL and DNL over 100 samples a corner (`make model-sweep`) | | 0.353 and 0.418 LSB mean at tt | 0.383 and 0.462 LSB | fast at 3.0 V, slow | model |
-| Model against 64 whole-macro operating points (model_agreement) | <= 0.25 LSB | 0.0001 LSB | 0.0048 LSB | fast | extracted |
-| Output noise at mid-scale, 1 Hz to 1.5 MHz, estimate from .noise | | 0.050 LSB rms | 0.058 LSB rms | fast | extracted |
+| Post-trim INL, 10 samples a corner (inl, inl_stretch) | <= 0.5 LSB, stretch 0.4 LSB | 0.350 LSB | 0.367 LSB | slow, sample 10 | model |
+| Post-trim INL at fast with AVDD 3.0 V (inl_hot_low, own row) | <= 0.5 LSB | | 0.374 LSB | sample 10 | model |
+| Post-trim DNL, 10 samples a corner (dnl) | <= 0.9 LSB | 0.407 LSB | 0.440 LSB | slow, sample 10 | model |
+| Post-trim INL and DNL over 100 samples a corner (`make model-sweep`) | | 0.353 and 0.419 LSB mean at tt | 0.384 and 0.462 LSB | fast, slow | model |
+| Model against 64 whole-macro operating points (model_agreement) | <= 0.25 LSB | 0.0001 LSB | 0.0047 LSB | fast | extracted |
+| Output noise at mid-scale, 1 Hz to the closed-loop bandwidth (1.6 MHz), estimate from .noise | | 0.048 LSB rms | 0.055 LSB rms | fast | extracted |
 | Thermal noise of the array's rppd units at VOUT, 10 kHz (string_thermal, own row) | >= 10 nV/rtHz | 22.3 nV/rtHz | 20.5 nV/rtHz | slow | extracted |
 | Decoder testbench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL |
 | Decoder setup and hold slack at slow and fast with 5 % derate, route violations (flow_setup, flow_hold, flow_drc) | >= 0 ns, 0 | | 10.50 ns, 0.108 ns, 0 | slow, fast | routed layout |
@@ -70,9 +71,9 @@ capacitance. The runs below are recorded outside CI, and the design notes hold t
 
 | Run | Result | Source |
 |-----|--------|--------|
-| Folding-node pole and compensation zero at tt (`make pz`) | pole 68.8 MHz, 38 times the unity-gain frequency; zero 2.54 MHz | schematic |
-| Block benches at the crossings of the ranges (`make crossing`) | every run clean; gap at most 0.702 LSB, phase margin at least 75.0 deg and gain margin at least 14.6 dB (ss_bcs), drift at most 0.049 LSB (ff_wcs), shifter delay at most 5.39 ns | schematic |
-| Saturation margin of every amplifier device (margins bench, every corner and crossing) | at least 59.3 mV; the output NMOS at VOUT 0.1 V is the exception (-41 to +9 mV) | schematic |
+| Folding-node pole and compensation zero at tt (`make pz`) | pole 63.4 MHz, 32 times the unity-gain frequency; zero 2.54 MHz | schematic |
+| Block benches at the crossings of the ranges (`make crossing`) | every run clean; gap at most 0.702 LSB, phase margin at least 71.8 deg and gain margin at least 12.1 dB (ss_bcs), drift at most 0.049 LSB (ff_wcs), shifter delay at most 5.39 ns | schematic |
+| Saturation margin of every amplifier device (margins bench, every corner and crossing) | at least 59.2 mV; the output NMOS at VOUT 0.1 V is the exception (-41 to +9 mV), out of reach by analysis and three attempts | schematic |
 | Supply ramp of 10 us with code 1994 loaded (step bench, every corner) | output within 0.5 LSB of its level 10.1 to 10.2 us after the ramp starts | extracted |
 
 ## 2. Pins
