@@ -19,57 +19,67 @@ xlca    ca  0  cparasitic c=0.2p
 xlcb    cb  0  cparasitic c=0.2p
 
 * ---------------------------------------------------------------- controls
-* all switches open; the loop below closes one segment and one tap pair
-vm0      m0    0  0
-vm1      m1    0  0
-vm2      m2    0  0
-vm3      m3    0  0
-vm4      m4    0  0
-vm5      m5    0  0
-vm6      m6    0  0
-vm7      m7    0  0
-vmb0     mb0   0  {vdd}
-vmb1     mb1   0  {vdd}
-vmb2     mb2   0  {vdd}
-vmb3     mb3   0  {vdd}
-vmb4     mb4   0  {vdd}
-vmb5     mb5   0  {vdd}
-vmb6     mb6   0  {vdd}
-vmb7     mb7   0  {vdd}
-vt0      t0    0  0
-vt1      t1    0  0
-vt2      t2    0  0
-vt3      t3    0  0
-vt4      t4    0  0
-vt5      t5    0  0
-vt6      t6    0  0
-vt7      t7    0  0
-vt8      t8    0  0
-vt9      t9    0  0
-vt10     t10   0  0
-vt11     t11   0  0
-vt12     t12   0  0
-vt13     t13   0  0
-vt14     t14   0  0
-vt15     t15   0  0
-vt16     t16   0  0
-vtb0     tb0   0  {vdd}
-vtb1     tb1   0  {vdd}
-vtb2     tb2   0  {vdd}
-vtb3     tb3   0  {vdd}
-vtb4     tb4   0  {vdd}
-vtb5     tb5   0  {vdd}
-vtb6     tb6   0  {vdd}
-vtb7     tb7   0  {vdd}
-vtb8     tb8   0  {vdd}
-vtb9     tb9   0  {vdd}
-vtb10    tb10  0  {vdd}
-vtb11    tb11  0  {vdd}
-vtb12    tb12  0  {vdd}
-vtb13    tb13  0  {vdd}
-vtb14    tb14  0  {vdd}
-vtb15    tb15  0  {vdd}
-vtb16    tb16  0  {vdd}
+* One DC sweep of node point visits segment m = point / 16 and ISB code
+* i = point mod 16 in turn, so that each operating point starts from the
+* last one; a fresh one costs gmin stepping in this string.
+vpoint point 0 0
+.func segment() {floor(v(point) / 16 + 1 / 32)}
+.func isb() {v(point) - 16 * segment()}
+.func on(hit) {hit ? v(avdd) : 0}
+.func off(hit) {hit ? 0 : v(avdd)}
+.func msb(j) {abs(segment() - j) < 0.5}
+.func tap(j) {abs(isb() - j) < 0.5 || abs(isb() + 1 - j) < 0.5}
+
+bm0  m0  0 v = on(msb(0))
+bm1  m1  0 v = on(msb(1))
+bm2  m2  0 v = on(msb(2))
+bm3  m3  0 v = on(msb(3))
+bm4  m4  0 v = on(msb(4))
+bm5  m5  0 v = on(msb(5))
+bm6  m6  0 v = on(msb(6))
+bm7  m7  0 v = on(msb(7))
+bmb0 mb0 0 v = off(msb(0))
+bmb1 mb1 0 v = off(msb(1))
+bmb2 mb2 0 v = off(msb(2))
+bmb3 mb3 0 v = off(msb(3))
+bmb4 mb4 0 v = off(msb(4))
+bmb5 mb5 0 v = off(msb(5))
+bmb6 mb6 0 v = off(msb(6))
+bmb7 mb7 0 v = off(msb(7))
+bt0  t0  0 v = on(tap(0))
+bt1  t1  0 v = on(tap(1))
+bt2  t2  0 v = on(tap(2))
+bt3  t3  0 v = on(tap(3))
+bt4  t4  0 v = on(tap(4))
+bt5  t5  0 v = on(tap(5))
+bt6  t6  0 v = on(tap(6))
+bt7  t7  0 v = on(tap(7))
+bt8  t8  0 v = on(tap(8))
+bt9  t9  0 v = on(tap(9))
+bt10 t10 0 v = on(tap(10))
+bt11 t11 0 v = on(tap(11))
+bt12 t12 0 v = on(tap(12))
+bt13 t13 0 v = on(tap(13))
+bt14 t14 0 v = on(tap(14))
+bt15 t15 0 v = on(tap(15))
+bt16 t16 0 v = on(tap(16))
+btb0  tb0  0 v = off(tap(0))
+btb1  tb1  0 v = off(tap(1))
+btb2  tb2  0 v = off(tap(2))
+btb3  tb3  0 v = off(tap(3))
+btb4  tb4  0 v = off(tap(4))
+btb5  tb5  0 v = off(tap(5))
+btb6  tb6  0 v = off(tap(6))
+btb7  tb7  0 v = off(tap(7))
+btb8  tb8  0 v = off(tap(8))
+btb9  tb9  0 v = off(tap(9))
+btb10 tb10 0 v = off(tap(10))
+btb11 tb11 0 v = off(tap(11))
+btb12 tb12 0 v = off(tap(12))
+btb13 tb13 0 v = off(tap(13))
+btb14 tb14 0 v = off(tap(14))
+btb15 tb15 0 v = off(tap(15))
+btb16 tb16 0 v = off(tap(16))
 
 * ---------------------------------------------------------------- MSB switch alone
 * sizes as in pelta_array; on-resistance over the string range
@@ -85,139 +95,72 @@ xoffl   offl_a offl_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 voffl_a offl_a 0      0.2
 voffl_b offl_b 0      2.0
 
-* Start every operating point with gmin stepping. Plain Newton from the last
-* solution meets a singular matrix in the rppd string for some mismatch draws.
-* KLU, because the extracted array's 3700 coupling capacitors fill the
-* sparse matrix: the same levels to 5 nV in a quarter of the time.
-.option method=gear reltol=1e-4 noopiter klu
+* Tight tolerance: each point starts from the last, and the levels are read
+* to a few microvolts. KLU, because the extracted array's 3700 coupling
+* capacitors fill the sparse matrix.
+.option method=gear reltol=1e-6 klu
 
 .control
-save v(ca) v(cb) v(vl) v(vh) v(xa.a8)
+save v(ca) v(cb) v(vl) v(vh) v(point) v(xa.a8)
 + v(xa.n1) v(xa.n2) v(xa.n3) v(xa.n4) v(xa.n5) v(xa.n6) v(xa.n7)
 + v(xa.a1) v(xa.a2) v(xa.a3) v(xa.a4) v(xa.a5) v(xa.a6) v(xa.a7)
 + i(vref) i(vron_b) i(voffh_a) i(voffl_a)
 set wr_singlescale
-let vhi = @vavdd[dc]
 
-* Pass 0 reads the levels at the run's corner. Pass 1 reads them again at the
-* trim condition (27 C, AVDD 3.3 V) with the same process and mismatch draw,
-* since the production map is written there and the levels drift from it.
-let pass = 0
-while pass < 2
-  if pass = 1
-    option temp = 27
-    let vhi = 3.3
-    alter vavdd dc = 3.3
-    let m = 0
-    while m < 8
-      alter vmb$&m dc = $&vhi
-      let m = m + 1
-    end
-    let i = 0
-    while i < 17
-      alter vtb$&i dc = $&vhi
-      let i = i + 1
-    end
-    set levels_file = array_trim.txt
-  else
-    set levels_file = array_levels.txt
-  end
-  unset appendwrite
-  let drop_max = 0
-  let a8_min = 10
-  let iref_max = 0
+* ---------------------------------------------------------------- levels at the corner
+dc vpoint 0 127 1
+let segment = floor(v(point) / 16 + 1 / 32)
+let code = v(point) - 16 * segment
+wrdata array_levels.txt segment code v(ca) v(cb)
 
-  * ---------------------------------------------------------------- segment and tap pair loop
-  let m = 0
-  while m < 8
-    alter vm$&m dc = $&vhi
-    alter vmb$&m dc = 0
-    let i = 0
-    while i < 16
-      let j = i + 1
-      alter vt$&i dc = $&vhi
-      alter vtb$&i dc = 0
-      alter vt$&j dc = $&vhi
-      alter vtb$&j dc = 0
-      op
-
-      * string nodes at both ends of the segment
-      let mh = m + 1
-      let v_ah = v(xa.a$&mh)
-      if m = 0
-        let v_nl = 0
-      else
-        let v_nl = v(xa.n$&m)
-      end
-      let drop = abs(v(vl) - v_nl)
-      if abs(v_ah - v(vh)) > drop
-        let drop = abs(v_ah - v(vh))
-      end
-      if drop > drop_max
-        let drop_max = drop
-      end
-      if v(xa.a8) < a8_min
-        let a8_min = v(xa.a8)
-      end
-      if -i(vref) > iref_max
-        let iref_max = -i(vref)
-      end
-
-      let seg = m
-      let pair = i
-      let va = v(ca)
-      let vb = v(cb)
-      wrdata $levels_file seg pair va vb
-      set appendwrite
-
-      alter vt$&i dc = 0
-      alter vtb$&i dc = $&vhi
-      alter vt$&j dc = 0
-      alter vtb$&j dc = $&vhi
-      let i = i + 1
-    end
-    alter vm$&m dc = 0
-    alter vmb$&m dc = $&vhi
-    let m = m + 1
-  end
-
-  if pass = 1
-    let trim_iref_ua = 1e6 * iref_max
-    print trim_iref_ua
-  else
-    let iref_ua = 1e6 * iref_max
-    let a8_v = a8_min
-    let msb_drop_mv = 1e3 * drop_max
-    print iref_ua a8_v msb_drop_mv
-
-    * ---------------------------------------------------------------- MSB switch figures
-    let msb_leak_na = 1e9 * vecmax(abs(i(voffh_a)))
-    if 1e9 * vecmax(abs(i(voffl_a))) > msb_leak_na
-      let msb_leak_na = 1e9 * vecmax(abs(i(voffl_a)))
-    end
-    print msb_leak_na
-
-    * Close a code for the sweep and open it after. With every switch open,
-    * VL, VH, CA and CB hang on femtoamp leakage at -40 C and the operating
-    * point fails.
-    alter vm0 dc = $&vhi
-    alter vmb0 dc = 0
-    alter vt0 dc = $&vhi
-    alter vtb0 dc = 0
-    alter vt1 dc = $&vhi
-    alter vtb1 dc = 0
-    dc vron_a 0 2.0 0.02
-    let msb_ron_ohm = vecmax(1m / abs(i(vron_b)))
-    print msb_ron_ohm
-    alter vm0 dc = 0
-    alter vmb0 dc = $&vhi
-    alter vt0 dc = 0
-    alter vtb0 dc = $&vhi
-    alter vt1 dc = 0
-    alter vtb1 dc = $&vhi
-  end
-  let pass = pass + 1
+let iref_ua = 1e6 * vecmax(-i(vref))
+let a8_v = vecmin(v(xa.a8))
+let msb_leak_na = 1e9 * vecmax(abs(i(voffh_a)))
+if 1e9 * vecmax(abs(i(voffl_a))) > msb_leak_na
+  let msb_leak_na = 1e9 * vecmax(abs(i(voffl_a)))
 end
+
+* drop across the two closed MSB switches of each point's segment
+let drop_max = 0
+let k = 0
+while k < 128
+  let m = floor(k / 16)
+  let mh = m + 1
+  if m = 0
+    let v_nl = 0
+  else
+    let v_nl = v(xa.n$&m)[$&k]
+  end
+  let drop = abs(v(vl)[$&k] - v_nl)
+  if abs(v(xa.a$&mh)[$&k] - v(vh)[$&k]) > drop
+    let drop = abs(v(xa.a$&mh)[$&k] - v(vh)[$&k])
+  end
+  if drop > drop_max
+    let drop_max = drop
+  end
+  let k = k + 1
+end
+let msb_drop_mv = 1e3 * drop_max
+print iref_ua a8_v msb_drop_mv msb_leak_na
+
+* ---------------------------------------------------------------- MSB switch on-resistance
+* The string stays at point 0 (segment 0, taps 0 and 1 closed), so no node
+* hangs on leakage alone.
+dc vron_a 0 2.0 0.02
+let msb_ron_ohm = vecmax(1m / abs(i(vron_b)))
+print msb_ron_ohm
+
+* ---------------------------------------------------------------- levels at the trim condition
+* the same process and mismatch draw at 27 C and AVDD 3.3 V, where the
+* production map is written
+option temp = 27
+alter vavdd dc = 3.3
+dc vpoint 0 127 1
+let segment = floor(v(point) / 16 + 1 / 32)
+let code = v(point) - 16 * segment
+wrdata array_trim.txt segment code v(ca) v(cb)
+let trim_iref_ua = 1e6 * vecmax(-i(vref))
+print trim_iref_ua
 .endc
 
 .end

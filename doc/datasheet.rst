@@ -214,7 +214,7 @@ block took part.
    * - Largest gap, whole macro over all 2048 codes (function)
      - 0.85 LSB max
      - 0.703 LSB
-     - 0.705 LSB
+     - 0.706 LSB
      - slow
      - extracted
    * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
@@ -225,37 +225,37 @@ block took part.
      - extracted
    * - Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain)
      - 70 dB min
-     - 104.3 dB
-     - 85.9 dB
+     - 104.5 dB
+     - 87.0 dB
      - fast, 0.1 V
      - schematic
    * - Phase margin in unity feedback into 10 pF (phase_margin)
      - 55 deg min
-     - 79.6 deg
-     - 78.5 deg
+     - 77.0 deg
+     - 75.8 deg
      - slow
      - schematic
    * - Gain margin, same loop (loop_gain_margin)
      - 10 dB min
-     - 16.9 dB
-     - 15.7 dB
+     - 14.0 dB
+     - 12.8 dB
      - slow
      - schematic
    * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
      - 5 us max
-     - 2.41 us
-     - 2.64 us
+     - 2.19 us
+     - 2.39 us
      - slow, rising
      - extracted
    * - Excursion past the final level after the step (step_overshoot)
      - 5 mV max
-     - 0.40 mV
-     - 0.48 mV
+     - 0.24 mV
+     - 0.24 mV
      - slow, rising
      - extracted
    * - AVDD current at code 1024 (idd)
      - 40 uA max at tt
-     - 25.3 uA
+     - 24.6 uA
      -
      - tt only
      - extracted

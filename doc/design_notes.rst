@@ -38,7 +38,8 @@ script fails any run whose log shows a transient operating point.
 
 Fast sample 3 met a singular matrix at a string node in one operating point. ngspice recovered
 with gmin stepping, but the run was no longer clean. The array bench sets ``noopiter`` so that
-every operating point starts with gmin stepping, which gives the same levels to ten digits.
+every operating point starts with gmin stepping, which gives the same levels to ten digits. The
+deck was later rebuilt around one DC sweep for speed (1.25).
 
 1.5 Buffer gain margin
 ----------------------
@@ -243,12 +244,13 @@ tap pair that the span uses starts at 98 mV, so the grid covers it.
 1.25 Model runs of the array
 ----------------------------
 
-The model first took its tap levels from the array bench's own deck, whose 256 operating points
-each start with gmin stepping (1.4). That deck took 27 s of a 50 s model run, so 100 samples at
-three corners would have taken four hours of CPU. The model now reads the taps from a deck of its
-own that steps through every segment and ISB code in one DC sweep (benches/taps.sp). It takes
-9 s, met no singular matrix in 4 samples at slow and 3 at fast, and reads the levels of the array
-bench's deck to 1.8 uV at tt.
+The array bench's deck started each of its 256 operating points with gmin stepping (1.4) and took
+27 s of a 50 s model run, so 100 samples at three corners would have taken four hours of CPU, and
+its 90 runs in CI took more than an hour of CPU. The deck now steps through every segment and ISB
+code in one DC sweep, with the switch controls as functions of the sweep point, so that each point
+starts from the last one. A run takes 9 s. It reads the same figures as before at tt and the same
+gap and drift at slow and fast over 10 samples each, and met no singular matrix in them. The model
+reads its taps from the same deck.
 
 1.26 Noise of the whole macro
 -----------------------------
@@ -287,8 +289,9 @@ mirror-side folding node xm, which rose from 0.22 V to 0.91 V and cut xkl off fo
 The sinks could only take out their spare 0.95 uA. With the bodies of all 32 pair devices on
 AVDD the sources rise by 40 mV, and a 0.15 pF MIM capacitor from xm to AVSS takes the charge that
 the gate-to-source overlap still couples. Neither cascode now carries under 0.1 uA at any time of
-the amplifier step (least 0.28 uA at slow). The capacitor lowers xm's pole and costs 2.5 dB of
-gain margin at slow, and 0.29 pF cost 3.2 dB, so the smaller one is used. The bodies on AVDD
+the amplifier step (least 0.28 uA at slow), and the kick against the falling whole-circuit step
+drops from about 17 mV to 4.6 mV. At slow the bodies on AVDD cost 1.4 dB of gain margin and the
+capacitor, which lowers xm's pole, 1.1 dB more (1.8 dB for 0.29 pF), so the smaller one is used. The bodies on AVDD
 give the pairs body effect. Their sources sit at 1.41 V with VOUT at 0.1 V and at 2.74 V with
 VOUT at 1.9 V at tt (0.70 V and 2.50 V before), and every tail keeps its margin. Both devices of a
 unit share source and body, so the weights do not change.

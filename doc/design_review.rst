@@ -96,11 +96,11 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Serious
      - Fixed folding sinks of 20 tail units each under a PMOS mirror, so either branch keeps
        about 1 uA with the whole tail on one side. The floating-source replica is removed.
-     - Row step_overshoot (5 mV, every corner) on the whole-circuit step: 0.48 mV at slow.
+     - Row step_overshoot (5 mV, every corner) on the whole-circuit step: 0.24 mV at slow.
        The amplifier step bench prints the least current of each folding cascode, recorded at
-       every corner in the design notes: at least 1.58 uA through the slew at slow. One cascode
-       still carries under 0.1 uA for about 150 ns at each input edge, written down there
-       (1.22). Gain margin is judged again by row loop_gain_margin.
+       every corner in the design notes: at least 1.10 uA through the slew and 0.28 uA at the
+       input edges at slow, since the pairs' bodies moved to AVDD (design notes, 1.29). Gain
+       margin is judged again by row loop_gain_margin.
    * - R10
      - From 27 C, 3.3 V to 85 C, 3.0 V the MSB switches (12 um / 72 um) drift by 70 to
        110 Ohm, which moves neighbouring segments 0.14 to 0.21 LSB against each other in the
@@ -130,6 +130,6 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Top mirror cascodes widened, folding nodes held near 0.21 V, and the floating-source
        replica removed with the stage of R9.
      - The margins bench, recorded at every corner and crossing (design notes, saturation
-       margins): at least 59.3 mV. The output NMOS at VOUT 0.1 V cannot hold 50 mV, since its
-       drain voltage is the output itself. It is printed apart and not met; the gain row still
-       holds there.
+       margins): at least 59.2 mV. The output NMOS at VOUT 0.1 V cannot hold 50 mV, since its
+       drain voltage is the output itself. It is printed apart and stands in the pending list as
+       out of reach after analysis and three recorded attempts; the gain row still holds there.

@@ -18,7 +18,7 @@ from pelta.post.array import DataError, read_taps
 from pelta.stepbench import ROOT, run
 
 # ngspice data of the block decks
-ARRAY_DECK = ROOT / "benches/taps.sp"
+ARRAY_DECK = ROOT / "benches/array.sp"
 WEIGHTS_DECK = ROOT / "benches/weights.sp"
 CORNER, TRIM = "corner", "trim"
 ARRAY_FILES = {CORNER: "array_levels.txt", TRIM: "array_trim.txt"}

@@ -1,108 +1,0 @@
-* Pelta string array taps for the model
-* ---------------------------------------------------------------------------
-* taps.sp  Tap pair of every segment and ISB code, corner and trim condition
-* ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------- supplies
-vavdd   avdd     0     {vdd}
-vref    vref_src 0     2.5
-rref    vref_src vref  100
-
-* ---------------------------------------------------------------- array
-xa vref ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
-+ avdd 0 pelta_array
-
-* interpolator gate load
-xlca    ca  0  cparasitic c=0.2p
-xlcb    cb  0  cparasitic c=0.2p
-
-* ---------------------------------------------------------------- controls
-* One DC sweep of node point visits segment m = point / 16 and ISB code
-* i = point mod 16 in turn, so that each operating point starts from the
-* last one; a fresh one costs gmin stepping in this string.
-vpoint point 0 0
-.func segment() {floor(v(point) / 16 + 1 / 32)}
-.func isb() {v(point) - 16 * segment()}
-.func on(hit) {hit ? v(avdd) : 0}
-.func off(hit) {hit ? 0 : v(avdd)}
-.func msb(j) {abs(segment() - j) < 0.5}
-.func tap(j) {abs(isb() - j) < 0.5 || abs(isb() + 1 - j) < 0.5}
-
-bm0  m0  0 v = on(msb(0))
-bm1  m1  0 v = on(msb(1))
-bm2  m2  0 v = on(msb(2))
-bm3  m3  0 v = on(msb(3))
-bm4  m4  0 v = on(msb(4))
-bm5  m5  0 v = on(msb(5))
-bm6  m6  0 v = on(msb(6))
-bm7  m7  0 v = on(msb(7))
-bmb0 mb0 0 v = off(msb(0))
-bmb1 mb1 0 v = off(msb(1))
-bmb2 mb2 0 v = off(msb(2))
-bmb3 mb3 0 v = off(msb(3))
-bmb4 mb4 0 v = off(msb(4))
-bmb5 mb5 0 v = off(msb(5))
-bmb6 mb6 0 v = off(msb(6))
-bmb7 mb7 0 v = off(msb(7))
-bt0  t0  0 v = on(tap(0))
-bt1  t1  0 v = on(tap(1))
-bt2  t2  0 v = on(tap(2))
-bt3  t3  0 v = on(tap(3))
-bt4  t4  0 v = on(tap(4))
-bt5  t5  0 v = on(tap(5))
-bt6  t6  0 v = on(tap(6))
-bt7  t7  0 v = on(tap(7))
-bt8  t8  0 v = on(tap(8))
-bt9  t9  0 v = on(tap(9))
-bt10 t10 0 v = on(tap(10))
-bt11 t11 0 v = on(tap(11))
-bt12 t12 0 v = on(tap(12))
-bt13 t13 0 v = on(tap(13))
-bt14 t14 0 v = on(tap(14))
-bt15 t15 0 v = on(tap(15))
-bt16 t16 0 v = on(tap(16))
-btb0  tb0  0 v = off(tap(0))
-btb1  tb1  0 v = off(tap(1))
-btb2  tb2  0 v = off(tap(2))
-btb3  tb3  0 v = off(tap(3))
-btb4  tb4  0 v = off(tap(4))
-btb5  tb5  0 v = off(tap(5))
-btb6  tb6  0 v = off(tap(6))
-btb7  tb7  0 v = off(tap(7))
-btb8  tb8  0 v = off(tap(8))
-btb9  tb9  0 v = off(tap(9))
-btb10 tb10 0 v = off(tap(10))
-btb11 tb11 0 v = off(tap(11))
-btb12 tb12 0 v = off(tap(12))
-btb13 tb13 0 v = off(tap(13))
-btb14 tb14 0 v = off(tap(14))
-btb15 tb15 0 v = off(tap(15))
-btb16 tb16 0 v = off(tap(16))
-
-* Tight tolerance: each point starts from the last, and the levels are read
-* to a few microvolts. KLU, because the extracted array's coupling
-* capacitors fill the sparse matrix.
-.option method=gear reltol=1e-6 klu
-
-.control
-save ca cb point
-set wr_singlescale
-
-* Pass 0 reads the corner, pass 1 the trim condition (27 C, AVDD 3.3 V)
-* with the same process and mismatch draw.
-dc vpoint 0 127 1
-let segment = floor(v(point) / 16 + 1 / 32)
-let code = v(point) - 16 * segment
-wrdata array_levels.txt segment code v(ca) v(cb)
-
-option temp = 27
-alter vavdd dc = 3.3
-dc vpoint 0 127 1
-let segment = floor(v(point) / 16 + 1 / 32)
-let code = v(point) - 16 * segment
-wrdata array_trim.txt segment code v(ca) v(cb)
-.endc
-
-.end

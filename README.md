@@ -43,15 +43,15 @@ runs with the extracted array. Rows down to the VREF current are raw, before tri
 | Row | Limit | Typical | Worst | Worst at | Source |
 |-----|-------|---------|-------|----------|--------|
 | Largest gap, raw transfer of the array with ideal interpolation (gap) | <= 0.85 LSB | 0.701 LSB | 0.701 LSB | slow, sample 5 of 10 | extracted |
-| Largest gap, raw transfer of the whole circuit, 2048 codes (function) | <= 0.85 LSB | 0.703 LSB | 0.705 LSB | slow | extracted |
+| Largest gap, raw transfer of the whole circuit, 2048 codes (function) | <= 0.85 LSB | 0.703 LSB | 0.706 LSB | slow | extracted |
 | Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift, own row) | <= 0.05 LSB | 0.027 LSB | 0.033 LSB | fast, AVDD 3.0 V, sample 5 of 10 | extracted |
-| Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain) | >= 70 dB | 104.3 dB | 85.9 dB | fast, 0.1 V | schematic |
-| Phase margin into 10 pF, same levels (phase_margin) | >= 55 deg | 79.6 deg | 78.5 deg | slow | schematic |
-| Gain margin, same levels (loop_gain_margin, own row) | >= 10 dB | 16.9 dB | 15.7 dB | slow | schematic |
-| Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling) | <= 5 us | 2.41 us | 2.64 us | slow, rising | extracted |
-| Excursion past the final level after a full-scale step (step_overshoot, own row) | <= 5 mV | 0.40 mV | 0.48 mV | slow, rising | extracted |
+| Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain) | >= 70 dB | 104.5 dB | 87.0 dB | fast, 0.1 V | schematic |
+| Phase margin into 10 pF, same levels (phase_margin) | >= 55 deg | 77.0 deg | 75.8 deg | slow | schematic |
+| Gain margin, same levels (loop_gain_margin, own row) | >= 10 dB | 14.0 dB | 12.8 dB | slow | schematic |
+| Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling) | <= 5 us | 2.19 us | 2.39 us | slow, rising | extracted |
+| Excursion past the final level after a full-scale step (step_overshoot, own row) | <= 5 mV | 0.24 mV | 0.24 mV | slow, rising | extracted |
 | Settled step levels against operating points (step_levels, own row) | <= 0.5 LSB | 0.000 LSB | 0.000 LSB | every corner | extracted |
-| AVDD current, code 1024 (idd) | <= 40 uA at tt | 25.3 uA | | tt only | extracted |
+| AVDD current, code 1024 (idd) | <= 40 uA at tt | 24.6 uA | | tt only | extracted |
 | VREF current, code 1024 (iref) | reported | 20.5 uA | 18.8 to 22.5 uA | fast | extracted |
 | Level shifter delay, AVDD 3.6 V at slow (shifter_crossing, own row) | <= 20 ns | | 4.67 ns | sample 7 of 10 | schematic |
 | Level shifter rail error, same crossing (shifter_crossing_rails, own row) | <= 10 mV | | under 0.001 mV | every sample | schematic |
@@ -74,7 +74,7 @@ capacitance. The runs below are recorded outside CI, and the design notes hold t
 | Folding-node pole and compensation zero at tt (`make pz`) | pole 63.4 MHz, 32 times the unity-gain frequency; zero 2.54 MHz | schematic |
 | Block benches at the crossings of the ranges (`make crossing`) | every run clean; gap at most 0.702 LSB, phase margin at least 71.8 deg and gain margin at least 12.1 dB (ss_bcs), drift at most 0.049 LSB (ff_wcs), shifter delay at most 5.39 ns | schematic |
 | Saturation margin of every amplifier device (margins bench, every corner and crossing) | at least 59.2 mV; the output NMOS at VOUT 0.1 V is the exception (-41 to +9 mV), out of reach by analysis and three attempts | schematic |
-| Supply ramp of 10 us with code 1994 loaded (step bench, every corner) | output within 0.5 LSB of its level 10.1 to 10.2 us after the ramp starts | extracted |
+| Supply ramp of 10 us with code 1994 loaded (step bench, every corner) | output within 0.5 LSB of its level 10.2 to 10.3 us after the ramp starts | extracted |
 
 ## 2. Pins
 
