@@ -140,7 +140,7 @@ make test     # runs the unit tests of the project's own measurements, the model
 `make signoff` runs the sign-off of the macro and of the drawn array. The runs outside CI are
 `make pz`, `make crossing` (about 20 minutes), `make flow` (the decoder through the stock flow),
 `make datasheet` (the runs and plots of the datasheet, about 15 minutes) and `make model-sweep`
-(the model over 100 mismatch samples at each corner, about an hour on four cores). `.ci/run`
+(the model over 100 mismatch samples at each corner, about 25 minutes with `SWEEP_JOBS=5`). `.ci/run`
 does the set-up, the sign-off and the tests on a clean clone and prints the open items.
 
 The production trim runs on its own: `python3 -m pelta.trim TRANSFER.csv MAP.hex` reads a
