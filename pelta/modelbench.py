@@ -26,7 +26,6 @@ WEIGHTS_FILES = {CORNER: "weights_levels.txt", TRIM: "weights_trim.txt"}
 WEIGHT_CODES = 32
 
 
-
 def block_deck(title, bench, environment):
     """A block bench deck on the run's models and cells: its body after the title line."""
     body = Path(bench).read_text().split("\n", 1)[1]

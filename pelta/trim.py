@@ -193,17 +193,14 @@ def checked_map(code_map, raw_codes=RAW_CODES):
 
 # ---------------------------------------------------------------- figures
 
-def errors(levels, code_map):
-    """(INL, DNL) of every code of CODE_MAP applied to LEVELS, in LSB of the
-    line through the levels of the two end codes.
-
-    LEVELS may come from another condition than the one the map was chosen
-    at.
-    """
+def mapped(levels, code_map):
+    """The levels of LEVELS that CODE_MAP selects, code 0 first."""
     values = finite(levels)
-    words = checked_map(code_map, len(values))
-    out = [values[word] for word in words]
+    return [values[word] for word in checked_map(code_map, len(values))]
 
+
+def line_errors(out):
+    """(INL, DNL) of the mapped levels OUT against the line through their ends."""
     low, high = out[0], out[-1]
     step = (high - low) / FULL_SCALE
     if not step > 0:
@@ -214,11 +211,21 @@ def errors(levels, code_map):
     return inl, dnl
 
 
+def errors(levels, code_map):
+    """(INL, DNL) of every code of CODE_MAP applied to LEVELS, in LSB of the
+    line through the levels of the two end codes.
+
+    LEVELS may come from another condition than the one the map was chosen
+    at.
+    """
+    return line_errors(mapped(levels, code_map))
+
+
 def figures(levels, code_map):
     """Largest INL and DNL, offset and gain error of CODE_MAP applied to LEVELS."""
-    inl, dnl = errors(levels, code_map)
-    values = finite(levels)
-    low, high = values[code_map[0]], values[code_map[-1]]
+    out = mapped(levels, code_map)
+    inl, dnl = line_errors(out)
+    low, high = out[0], out[-1]
     return Figures(inl_lsb=max(abs(value) for value in inl),
                    dnl_lsb=max(abs(value) for value in dnl),
                    offset_v=low - SPAN_LOW,
