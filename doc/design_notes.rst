@@ -259,7 +259,11 @@ The .noise run of the macro cannot use KLU, and without it the extracted array's
 alone took 24 s. Inside the model bench it would have run with every sample, so it was moved to a
 bench of its own at the three corners. Its device shares carry repeated names (the PSP devices'
 flicker sources) and the bias block holds two rppd resistors as well, so the string's thermal
-noise is read from the array's units by name.
+noise is read from the array's units by name. The first noise deck ran an AC analysis, the
+spectrum and a second .noise for the device shares, and each repeated the operating point with
+gmin stepping. At slow it passed the bench's 10 minutes. The deck now runs one .noise that keeps
+every device's share at every point and takes the response from VREF as the output noise over
+the input-referred noise. It takes 3.5 minutes at slow.
 
 1.27 Decoder flow
 -----------------
