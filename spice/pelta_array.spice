@@ -4,7 +4,7 @@
 .subckt pelta_array vref ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
-+ avdd avss
++ vw avss
 
 * Every resistor is one drawn rppd unit (2 um x 22 um, about 2.9 kOhm) in its
 * own instance, so that mismatch is drawn per unit. Never merge them with m=.
@@ -123,45 +123,47 @@ xri0_2    ri0_2   vl      avss rppd w=2u l=22u
 * their resistance or leakage since the trim condition (27 C, 3.3 V) moves
 * the levels. 40u/120u keeps the drift under 0.05 LSB at every corner with
 * AVDD 3.0 V and 3.6 V; wider PMOS leak more at 85 C than they save.
-* The n-wells sit on VREF, not AVDD. PMOS junction leakage into the string
-* nodes grows steeply with reverse bias, and at AVDD 3.6 V and 85 C it moved
-* the levels by more than the resistance did. VREF lies above every string
-* node, so the junctions stay reverse biased.
-xsl0     avss vl m0 mb0 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh0     a1   vh m0 mb0 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl1     n1   vl m1 mb1 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh1     a2   vh m1 mb1 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl2     n2   vl m2 mb2 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh2     a3   vh m2 mb2 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl3     n3   vl m3 mb3 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh3     a4   vh m3 mb3 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl4     n4   vl m4 mb4 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh4     a5   vh m4 mb4 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl5     n5   vl m5 mb5 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh5     a6   vh m5 mb5 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl6     n6   vl m6 mb6 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh6     a7   vh m6 mb6 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsl7     n7   vl m7 mb7 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
-xsh7     a8   vh m7 mb7 vref avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+* The n-wells sit on VW, fed from the VREF pin through about 100 kOhm, not
+* on AVDD. PMOS junction leakage into the string nodes grows steeply with
+* reverse bias, and at AVDD 3.6 V and 85 C it moved the levels by more than
+* the resistance did. VW lies above every string node, so the junctions stay
+* reverse biased, and the resistor keeps gate edges off the VREF pin.
+xsl0     avss vl m0 mb0 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh0     a1   vh m0 mb0 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl1     n1   vl m1 mb1 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh1     a2   vh m1 mb1 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl2     n2   vl m2 mb2 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh2     a3   vh m2 mb2 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl3     n3   vl m3 mb3 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh3     a4   vh m3 mb3 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl4     n4   vl m4 mb4 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh4     a5   vh m4 mb4 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl5     n5   vl m5 mb5 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh5     a6   vh m5 mb5 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl6     n6   vl m6 mb6 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh6     a7   vh m6 mb6 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsl7     n7   vl m7 mb7 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xsh7     a8   vh m7 mb7 vw   avss pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 
 * ---------------------------------------------------------------- ISB switches
 * tap size, no DC current; even taps to CA, odd taps to CB
-xst0     vl    ca t0  tb0  avdd avss pelta_tgate
-xst1     tap1  cb t1  tb1  avdd avss pelta_tgate
-xst2     tap2  ca t2  tb2  avdd avss pelta_tgate
-xst3     tap3  cb t3  tb3  avdd avss pelta_tgate
-xst4     tap4  ca t4  tb4  avdd avss pelta_tgate
-xst5     tap5  cb t5  tb5  avdd avss pelta_tgate
-xst6     tap6  ca t6  tb6  avdd avss pelta_tgate
-xst7     tap7  cb t7  tb7  avdd avss pelta_tgate
-xst8     tap8  ca t8  tb8  avdd avss pelta_tgate
-xst9     tap9  cb t9  tb9  avdd avss pelta_tgate
-xst10    tap10 ca t10 tb10 avdd avss pelta_tgate
-xst11    tap11 cb t11 tb11 avdd avss pelta_tgate
-xst12    tap12 ca t12 tb12 avdd avss pelta_tgate
-xst13    tap13 cb t13 tb13 avdd avss pelta_tgate
-xst14    tap14 ca t14 tb14 avdd avss pelta_tgate
-xst15    tap15 cb t15 tb15 avdd avss pelta_tgate
-xst16    vh    ca t16 tb16 avdd avss pelta_tgate
+* Wells on VW too, so that no switch conducts into AVDD when AVDD is absent.
+xst0     vl    ca t0  tb0  vw   avss pelta_tgate
+xst1     tap1  cb t1  tb1  vw   avss pelta_tgate
+xst2     tap2  ca t2  tb2  vw   avss pelta_tgate
+xst3     tap3  cb t3  tb3  vw   avss pelta_tgate
+xst4     tap4  ca t4  tb4  vw   avss pelta_tgate
+xst5     tap5  cb t5  tb5  vw   avss pelta_tgate
+xst6     tap6  ca t6  tb6  vw   avss pelta_tgate
+xst7     tap7  cb t7  tb7  vw   avss pelta_tgate
+xst8     tap8  ca t8  tb8  vw   avss pelta_tgate
+xst9     tap9  cb t9  tb9  vw   avss pelta_tgate
+xst10    tap10 ca t10 tb10 vw   avss pelta_tgate
+xst11    tap11 cb t11 tb11 vw   avss pelta_tgate
+xst12    tap12 ca t12 tb12 vw   avss pelta_tgate
+xst13    tap13 cb t13 tb13 vw   avss pelta_tgate
+xst14    tap14 ca t14 tb14 vw   avss pelta_tgate
+xst15    tap15 cb t15 tb15 vw   avss pelta_tgate
+xst16    vh    ca t16 tb16 vw   avss pelta_tgate
 
 .ends pelta_array
