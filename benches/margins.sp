@@ -15,9 +15,11 @@ rcb   tapb cb   30k
 * ------------------------------------------------------------ amplifier in unity feedback
 * code 8: group 3 on CB, the rest on CA
 vhi   hi 0      {vdd}
-xi    ca cb out xp xm 0 0 0 hi 0 hi hi hi 0 hi vbp avdd 0 pelta_interp
-xb    xp xm out vbpc vbnc vabp vabn avdd 0 pelta_buffer
-xbias ibias vbp vbpc vbnc vabp vabn avdd 0 pelta_bias
+* mux wells near VREF, as fed in the macro
+vwell vw 0      2.5
+xi    ca cb out xp xm 0 0 0 hi 0 hi hi hi 0 hi vbp vw avdd 0 pelta_interp
+xb    xp xm out vbpc vbnc vabp vabn hi 0 avdd 0 pelta_buffer
+xbias ibias vbp vbpc vbnc vabp vabn hi 0 avdd 0 pelta_bias
 cl    out 0     10p
 
 .option method=gear reltol=1e-4

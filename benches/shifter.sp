@@ -21,8 +21,8 @@ xdrva ina drva dvdd 0 sg13g2_inv_1
 xdrvb inb drvb dvdd 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------- units under test
-xa ina outa outba dvdd avdd 0 pelta_levelshift
-xb inb outb outbb dvdd avdd 0 pelta_levelshift
+xa ina outa outba avdd 0 dvdd avdd 0 pelta_levelshift
+xb inb outb outbb avdd 0 dvdd avdd 0 pelta_levelshift
 
 * ---------------------------------------------------------------- loads
 * the PMOS gates of two MSB switches (0.35 pF at ss, -40 C), plus wire

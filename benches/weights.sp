@@ -7,6 +7,9 @@
 vavdd avdd 0    {vdd}
 iib   ibias 0   2u
 rib   ibias 0   10meg
+vhi   hi 0      {vdd}
+* mux wells near VREF, as fed in the macro
+vwell vw 0      2.5
 
 * ------------------------------------------------------------ tap pair and controls
 * One DC sweep of node point visits every level of every code, so that each
@@ -45,9 +48,9 @@ blb3  lb3 0   v = v(avdd) * (1 - oncb(3))
 blbf  lbf 0   v = v(avdd) * (1 - parity())
 
 * ------------------------------------------------------------ interpolating buffer
-xi    ca cb out xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp avdd 0 pelta_interp
-xb    xp xm out vbpc vbnc vabp vabn avdd 0 pelta_buffer
-xbias ibias vbp vbpc vbnc vabp vabn avdd 0 pelta_bias
+xi    ca cb out xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp vw avdd 0 pelta_interp
+xb    xp xm out vbpc vbnc vabp vabn hi 0 avdd 0 pelta_buffer
+xbias ibias vbp vbpc vbnc vabp vabn hi 0 avdd 0 pelta_bias
 cl    out 0      10p
 
 * Tight tolerance: the weights are read to a few microvolts

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pelta_buffer.spice  Folded cascode with class-AB output stage
 * ---------------------------------------------------------------------------
-.subckt pelta_buffer xp xm vout vbpc vbnc vabp vabn avdd avss
+.subckt pelta_buffer xp xm vout vbpc vbnc vabp vabn on off avdd avss
 
 * ------------------------------------------------------------ local bias
 * one tail unit into a sink reference of two 1.3 um sink fingers
@@ -46,4 +46,10 @@ xon   vout  gb    avss  avss sg13_hv_nmos w=34.31u l=1u ng=30
 xccn  vout  xp                cap_cmim     w=46.2u l=46.2u
 * 1.2 pF around the output PMOS
 xcm   vout  ga                cap_cmim     w=28.3u l=28.3u
+
+* ------------------------------------------------------------ off state
+* output pair off, VOUT pulled to AVSS
+xoffa ga    on    avdd  avdd sg13_hv_pmos w=1u   l=0.4u
+xoffb gb    off   avss  avss sg13_hv_nmos w=1u   l=0.45u
+xoffo vout  off   avss  avss sg13_hv_nmos w=2u   l=0.45u  $ 10 pF to under 1 mV in about 1 us
 .ends pelta_buffer

@@ -1,20 +1,20 @@
 * ---------------------------------------------------------------------------
 * pelta_interp.spice  Sixteen-unit interpolating input stage
 * ---------------------------------------------------------------------------
-.subckt pelta_interp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp avdd avss
+.subckt pelta_interp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp vw avdd avss
 
 * ------------------------------------------------------------ group muxes
-* high control puts the group on CB
-xma0   ca  g0  lb0 l0  avdd avss pelta_tgate
-xmb0   cb  g0  l0  lb0 avdd avss pelta_tgate
-xma1   ca  g1  lb1 l1  avdd avss pelta_tgate
-xmb1   cb  g1  l1  lb1 avdd avss pelta_tgate
-xma2   ca  g2  lb2 l2  avdd avss pelta_tgate
-xmb2   cb  g2  l2  lb2 avdd avss pelta_tgate
-xma3   ca  g3  lb3 l3  avdd avss pelta_tgate
-xmb3   cb  g3  l3  lb3 avdd avss pelta_tgate
-xmaf   ca  gf  lbf lf  avdd avss pelta_tgate
-xmbf   cb  gf  lf  lbf avdd avss pelta_tgate
+* high control puts the group on CB; wells on VW, as the string switches'
+xma0   ca  g0  lb0 l0  vw   avss pelta_tgate
+xmb0   cb  g0  l0  lb0 vw   avss pelta_tgate
+xma1   ca  g1  lb1 l1  vw   avss pelta_tgate
+xmb1   cb  g1  l1  lb1 vw   avss pelta_tgate
+xma2   ca  g2  lb2 l2  vw   avss pelta_tgate
+xmb2   cb  g2  l2  lb2 vw   avss pelta_tgate
+xma3   ca  g3  lb3 l3  vw   avss pelta_tgate
+xmb3   cb  g3  l3  lb3 vw   avss pelta_tgate
+xmaf   ca  gf  lbf lf  vw   avss pelta_tgate
+xmbf   cb  gf  lf  lbf vw   avss pelta_tgate
 
 * ------------------------------------------------------------ unit pairs
 * tail: 0.25 uA, 192 um2 for 0.5 % current match, saturated above 0.15 V

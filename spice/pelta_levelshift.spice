@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pelta_levelshift.spice  DVDD to AVDD level shifter
 * ---------------------------------------------------------------------------
-.subckt pelta_levelshift in out outb dvdd avdd avss
+.subckt pelta_levelshift in out outb on off dvdd avdd avss
 
 * input complement on DVDD
 xinvn inb in avss avss sg13_lv_nmos w=0.74u l=0.13u  $ kit inv_1 sizes, one HV gate to drive
@@ -12,8 +12,15 @@ xinvp inb in dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u  $ kit inv_1 sizes
 * of overdrive. Each pull-down then sinks 84 uA against 23 uA from a latch
 * PMOS (ratio 3.7). With latch PMOS four times as wide it still flips in
 * about 10 ns at sf, mismatch included.
-xdown  nb in  avss avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
+xdown  nb in  nd   avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
 xdownb na inb avss avss sg13_hv_nmos w=2u l=0.45u    $ matched to xdown
+
+* off state
+* With DVDD absent both pull-downs are off and the latch would come up at
+* random, so off holds na low (out low, outb high: switch open) and on
+* opens the path that could fight it.
+xenable nd on  avss avss sg13_hv_nmos w=6u l=0.45u   $ three times xdown, little loss at the crossing
+xhold   na off avss avss sg13_hv_nmos w=1u l=0.45u   $ beats xupb by far
 
 * latch
 xup  nb na avdd avdd sg13_hv_pmos w=0.5u l=3u        $ long and weak, 23 uA at VSG 3.6 V, sf, -40 C
