@@ -74,17 +74,24 @@ def settle_time(time, value, step, stop, tolerance=0.5 * LSB):
     if stop > time[-1] * (1 + 1e-12):
         raise ValueError("the window ends after the waveform")
     final = mean_between(time, value, stop - FINAL_WINDOW, stop)
-    inside = (time >= step) & (time <= stop)
-    window_time, error = time[inside], np.abs(value[inside] - final)
+    return last_outside(time, value, step, stop, final, tolerance), final
+
+
+def last_outside(time, value, start, stop, target, tolerance):
+    """Seconds from START until VALUE last lies beyond TOLERANCE of TARGET,
+    up to STOP; zero if it never does."""
+    time, value = checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    window_time, error = time[inside], np.abs(value[inside] - target)
     outside = np.nonzero(error > tolerance)[0]
     if len(outside) == 0:
-        return 0.0, final
+        return 0.0
     last = outside[-1]
     if last + 1 >= len(window_time):
-        return float(window_time[last] - step), final
+        return float(window_time[last] - start)
     share = (error[last] - tolerance) / (error[last] - error[last + 1])
     crossed = window_time[last] + share * (window_time[last + 1] - window_time[last])
-    return float(crossed - step), final
+    return float(crossed - start)
 
 
 def overshoot(time, value, step, stop, final):

@@ -28,7 +28,7 @@ RAMP_STOP = 40e-6
 RAMP_TIME = 10e-6
 
 MACRO = """\
-xcore vref ibias vout
+xcore vref ibias vout 0
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + lsb0 lsb1 lsb2 lsb3 lsbf

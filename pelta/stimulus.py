@@ -15,11 +15,13 @@ PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
 EDGE = 2e-9
 RESET_RELEASE = 1.2e-6
+# Input nodes in the decoder's port order
+NAMES = ["clk", "rst", "load"] + [f"code{bit}" for bit in reversed(range(11))]
 
 
-def edge_time(number):
+def edge_time(number, period=PERIOD):
     """Time of rising clock edge NUMBER (0, 1, 2 ...), at the middle of its ramp."""
-    return FIRST_EDGE + number * PERIOD
+    return FIRST_EDGE + number * period
 
 
 def pwl(points, low, high):
@@ -32,32 +34,38 @@ def pwl(points, low, high):
     return "pwl(" + " ".join(words) + ")"
 
 
-def sources(loads, dvdd):
-    """Deck lines that reset the decoder and load each (edge number, code) of LOADS.
+def inputs(loads, dvdd, period=PERIOD):
+    """Deck lines that drive nodes clk, rst, load and code0 to code10: reset,
+    then each (edge number, code) of LOADS.
 
     The code is set half a period before its sampling edge, LOAD is high
     across that edge alone, and the decoder's outputs follow one edge later.
     """
     lines = [
-        f"vclk clk_src 0 pulse(0 {dvdd} {FIRST_EDGE - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.9g} {PERIOD:g})",
+        f"vclk clk_src 0 pulse(0 {dvdd} {FIRST_EDGE - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.9g} {period:g})",
         f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 1)], 0, dvdd)}",
     ]
     load_points, code_points = [(0, 0)], {bit: [(0, 0)] for bit in range(11)}
     for number, code in loads:
-        sample = edge_time(number)
-        load_points += [(sample - PERIOD / 2, 1), (sample + PERIOD / 2, 0)]
+        sample = edge_time(number, period)
+        load_points += [(sample - period / 2, 1), (sample + period / 2, 0)]
         for bit in range(11):
-            code_points[bit].append((sample - PERIOD / 2, (code >> bit) & 1))
+            code_points[bit].append((sample - period / 2, (code >> bit) & 1))
     lines.append(f"vload load_src 0 {pwl(load_points, 0, dvdd)}")
     lines += [f"vcode{bit} code{bit}_src 0 {pwl(code_points[bit], 0, dvdd)}" for bit in range(11)]
-    inputs = ["clk", "rst", "load"] + [f"code{bit}" for bit in reversed(range(11))]
-    for name in inputs:
+    for name in NAMES:
         lines += [f"rsrc_{name} {name}_src {name} 100", f"cin_{name} {name} 0 5f"]
-    digital_in = " ".join(f"d_{name}" for name in inputs)
+    return lines
+
+
+def sources(loads, dvdd):
+    """The inputs of LOADS sampled into the decoder RTL, which Icarus runs."""
+    lines = inputs(loads, dvdd)
+    digital_in = " ".join(f"d_{name}" for name in NAMES)
     digital_out = " ".join(f"drv_{bit}" for bit in reversed(range(WIDTH)))
     analog_out = " ".join(f"drive{bit}" for bit in reversed(range(WIDTH)))
     lines += [
-        f"aadc [{' '.join(inputs)}] [{digital_in}] logic_in",
+        f"aadc [{' '.join(NAMES)}] [{digital_in}] logic_in",
         # One threshold: a band between two would pass the clock through X, and
         # Verilog takes both 0 to X and X to 1 as rising edges.
         f".model logic_in adc_bridge in_low={dvdd / 2:.4g} in_high={dvdd / 2:.4g}",
