@@ -9,10 +9,12 @@ vref    vref_src 0     2.5
 rref    vref_src vref  100
 
 * ---------------------------------------------------------------- array
+* The switch wells (VW) sit on the VREF pin. The macro feeds them through
+* about 100 kOhm, which carries junction leakage alone, so it is left out.
 xa vref ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
-+ avdd 0 pelta_array
++ vref 0 pelta_array
 
 * interpolator gate load
 xlca    ca  0  cparasitic c=0.2p

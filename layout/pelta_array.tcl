@@ -17,8 +17,7 @@ set columns     33
 set rows        3
 
 # switch row: y of the NMOS and PMOS channel bottoms, straps and wells. The
-# MSB switches' PMOS sit in their own n-well on VREF, the tap switches' on
-# AVDD.
+# MSB switches' PMOS and the tap switches' sit in two n-wells, both on VW.
 set tap_width   2.32
 set msb_width   4.66
 set ptap_y      {1.0 1.6}
@@ -281,7 +280,7 @@ proc place {cell x y} {
 set ports {vref ca cb vl vh}
 foreach prefix {m mb} { for {set k 0} {$k < 8} {incr k} { lappend ports $prefix$k } }
 foreach prefix {t tb} { for {set k 0} {$k < 17} {incr k} { lappend ports $prefix$k } }
-lappend ports avdd avss
+lappend ports vw avss
 
 # ---------------------------------------------------------------- device cells
 cellname create pelta_array
@@ -413,14 +412,14 @@ foreach tie $ntap_y {
     strap nsd nsc [expr {$msb_well_x + 0.3}] $y1 [expr {$row_end + 0.5}] $y2
 }
 
-# MSB n-well straps joined in metal and taken up to VREF's track
+# MSB n-well straps joined in metal, and to the tap well's strap by an m1
+# link at their common height, below the first MSB gate lines' bars
 set well_tie_x [expr {$row_end + 0.2}]
 set well_tie_y [expr {[lindex $ntap_y 1 0] + 0.3}]
 vwire m2 $well_tie_x [expr {[lindex $ntap_y 0 0] + 0.3}] $well_tie_y
 pad via1 $well_tie_x [expr {[lindex $ntap_y 0 0] + 0.3}]
 pad via1 $well_tie_x $well_tie_y
-pad via2 $well_tie_x $well_tie_y
-lappend risers [list $well_tie_x $well_tie_y vref]
+rect m1 [expr {$tap_end - 2.1}] [lindex $ntap_y 0 0] [expr {$msb_well_x + 0.3}] [lindex $ntap_y 0 1]
 
 # ---------------------------------------------------------------- channels and rows
 # A channel is as tall as its tracks; rows follow.
@@ -608,7 +607,7 @@ foreach net [array names tagged] {
     tag $net m2 $x $y [expr {[lsearch $ports $net] + 1}]
 }
 tag vref m3 $lanes(vref) $vref_top [expr {[lsearch $ports vref] + 1}]
-tag avdd m1 [expr {$row_start + 0.3}] [expr {[lindex $ntap_y 0 0] + 0.3}] [expr {[lsearch $ports avdd] + 1}]
+tag vw   m1 [expr {$row_start + 0.3}] [expr {[lindex $ntap_y 0 0] + 0.3}] [expr {[lsearch $ports vw] + 1}]
 tag avss m1 [expr {$row_start + 0.3}] [expr {[lindex $ptap_y 0] + 0.3}] [expr {[lsearch $ports avss] + 1}]
 
 # ---------------------------------------------------------------- centroids
