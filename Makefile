@@ -10,11 +10,24 @@ CONFIG  := signoff/pelta.toml
 all: setup decoder layout
 
 # ------------------------------------------------------------ Python packages
-setup: $(BUILD)/.requirements
+# The packages of requirements.txt, then the project itself in develop mode,
+# so that its command pelta-trim runs this clone's code from any folder.
+# Develop mode needs only the setuptools already installed, and nothing is
+# fetched: pip would build the project as a wheel, which setuptools before
+# 70.1 does only with the wheel package, not installed here. pyenv finds a
+# new command once it has rehashed its shims.
+setup: $(BUILD)/.requirements $(BUILD)/.installed
 
 $(BUILD)/.requirements: requirements.txt
 	@mkdir -p $(@D)
 	$(PYTHON) -m pip install --quiet -r $<
+	@touch $@
+
+$(BUILD)/.installed: pyproject.toml $(BUILD)/.requirements
+	@$(PYTHON) -c "import setuptools, sys; sys.exit(int(setuptools.__version__.split('.')[0]) < 61)" 2>/dev/null \
+		|| { echo "setup: $(PYTHON) needs setuptools 61 or later to install the project"; exit 1; }
+	$(PYTHON) -W ignore -c "from setuptools import setup; setup()" --quiet develop --no-deps
+	@if command -v pyenv >/dev/null; then pyenv rehash; fi
 	@touch $@
 
 # ------------------------------------------------------------ decoder RTL

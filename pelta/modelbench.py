@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 """The model bench. For one corner and mismatch sample it runs the array and
 the interpolating buffer at the corner and at the trim condition, builds the
-raw transfer of each from the model, chooses the production map on the trim
-transfer and applies it at the corner. Run by signoff for each corner and
-sample.
+raw transfer of each from the model, chooses the production map and the
+quiet map on the trim transfer and applies each at the corner. Run by
+signoff for each corner and sample.
 """
 
 import math
@@ -101,29 +101,42 @@ def write_transfer(path, volts):
 
 # ---------------------------------------------------------------- figures
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    transfers, buffers = block_transfers(folder, os.environ)
-    write_transfer(folder / "transfer_trim.csv", transfers[TRIM])
-    write_transfer(folder / "transfer_corner.csv", transfers[CORNER])
-
-    # Production map on the trim condition's transfer, as the tester writes it
+def tested_transfer(folder, volts):
+    """VOLTS as the trim reads them from the tester's file in FOLDER; a
+    refusal of the trim's checks is reported, not raised."""
+    write_transfer(folder / "transfer_trim.csv", volts)
     tested = trim.read_transfer(folder / "transfer_trim.csv")
     try:
         trim.check_transfer(tested)
     except trim.TrimError as error:
         print(f"model bench: the trim would reject this part: {error}", file=sys.stderr)
-    code_map = trim.choose_map(tested)
+    return tested
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    transfers, buffers = block_transfers(folder, os.environ)
+    write_transfer(folder / "transfer_corner.csv", transfers[CORNER])
+
+    # Production maps on the trim condition's transfer, as the tester writes it
+    tested = tested_transfer(folder, transfers[TRIM])
+    code_map, quiet_map = trim.choose_map(tested), trim.choose_quiet_map(tested)
     trim.write_map(folder / "map.hex", code_map)
+    trim.write_map(folder / "map_quiet.hex", quiet_map)
 
     at_trim = trim.figures(tested, code_map)
     after = trim.figures(transfers[CORNER], code_map)
+    quiet = trim.figures(transfers[CORNER], quiet_map)
     offset, slope = model.buffer_error(buffers[CORNER])
     print(f"gap_lsb = {levels.gap_lsb(transfers[CORNER]):.6f}")
     print(f"trim_gap_lsb = {levels.gap_lsb(tested):.6f}")
     print(f"trim_inl_lsb = {at_trim.inl_lsb:.6f}")
     print(f"inl_lsb = {after.inl_lsb:.6f}")
     print(f"dnl_lsb = {after.dnl_lsb:.6f}")
+    print(f"segment_changes = {trim.segment_changes(code_map)}")
+    print(f"quiet_inl_lsb = {quiet.inl_lsb:.6f}")
+    print(f"quiet_dnl_lsb = {quiet.dnl_lsb:.6f}")
+    print(f"quiet_segment_changes = {trim.segment_changes(quiet_map)}")
     print(f"offset_mv = {1e3 * after.offset_v:.5f}")
     print(f"gain_error_pct = {100 * after.gain_error:.5f}")
     print(f"buffer_offset_mv = {1e3 * offset:.5f}")

@@ -3,7 +3,15 @@
 # ---------------------------------------------------------------------------
 """Chooses, for every 10-bit code, the raw code whose measured level lies
 nearest its place on the line through the measured end levels, and writes
-the map that the chip stores.
+the map that the chip stores. The quiet map keeps each code in one MSB
+segment and changes segment once in each overlap.
+
+Raw code s = {m, i, k}: m = s[10:8] is the MSB segment, i = s[7:4] the ISB
+code and k = s[3:0] the LSB code. Inside a segment the levels rise with
+s[7:0] by one raw step, a sixteenth of a tap step of the string; segment
+m+1 starts twelve tap steps above segment m, so the top 64 raw codes of m
+overlap the bottom 64 of m+1. A transfer that breaks this structure is
+refused.
 """
 
 import argparse
@@ -13,12 +21,14 @@ import math
 import numbers
 import os
 import re
+import statistics
 import sys
 import tempfile
 from dataclasses import dataclass
+from itertools import accumulate
 from pathlib import Path
 
-from pelta.levels import SPAN_HIGH, SPAN_LOW, gap_lsb, volts
+from pelta.levels import LSB, SPAN_HIGH, SPAN_LOW, gap_lsb, volts
 
 RAW_CODES  = 2048
 CODES      = 1024
@@ -28,6 +38,26 @@ HEADER     = ["code", "volts"]
 WHOLE      = re.compile(r"[+-]?\d+")
 NUMBER     = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 HEX_WORD   = re.compile(r"[0-9a-fA-F]{3}")
+
+# Structure of the raw DAC
+SEGMENT_CODES = 256         # raw codes of one MSB segment
+SEGMENTS      = RAW_CODES // SEGMENT_CODES
+ISB_CODES     = 16          # raw codes of one tap pair
+TAP_STEP      = 19.67e-3    # tap step of the string, 16 raw steps
+NOISE         = 30e-6       # largest tester error of one averaged level
+
+# A good level lies within the interpolator's error (a few 0.1 LSB) of its
+# place, and so do its neighbours, so where they put it misses by 1 LSB at
+# most; 2 LSB (2.9 raw steps) off is a wrong reading.
+FAR = 2 * LSB
+# The interpolator moves one unit from the lower tap to the upper one per
+# code, so levels rise; two readings 30 uV off each can seem to fall 60 uV.
+FALL = 2 * NOISE
+# A span (sixteen unit resistors) or an overlap (four) moves with their
+# mismatch, 0.1 mV rms each at 0.5 %, and with the interpolator errors of
+# its two end levels, 1 LSB at most; a lost tap or a segment on the wrong
+# taps moves it by a whole tap step.
+SLIP = TAP_STEP / 4
 
 
 class TrimError(Exception):
@@ -121,8 +151,15 @@ def transfer(levels):
 
 
 def check_transfer(levels):
-    """TrimError unless the levels cover the span with no gap over MAX_GAP."""
+    """TrimError unless the levels keep the structure of the raw DAC and
+    cover the span with no gap over MAX_GAP."""
     values = transfer(levels)
+    check_structure(values)
+    check_cover(values)
+
+
+def check_cover(values):
+    """TrimError unless VALUES cover the span with no gap over MAX_GAP."""
     lowest, highest = min(values), max(values)
     if lowest > SPAN_LOW:
         raise TrimError(f"lowest level {lowest:.6f} V does not reach {SPAN_LOW} V")
@@ -132,6 +169,106 @@ def check_transfer(levels):
     gap = gap_lsb(values)
     if gap > MAX_GAP:
         raise TrimError(f"largest gap {gap:.4f} LSB in the span exceeds {MAX_GAP} LSB")
+
+
+# ---------------------------------------------------------------- structure
+
+def check_structure(values):
+    """TrimError naming the codes whose levels lie far from their neighbours
+    or fall inside a segment, or the segments whose span or overlap lies
+    more than SLIP from the others'."""
+    runs = checked_runs(values)
+    far = far_codes(values, runs)
+    if far:
+        raise TrimError(f"levels far from their neighbours in a segment (over {1e3 * FAR:.2f} mV off)"
+                        f" at {named('code', far)}")
+    falls = [f"{code} to {code + 1}" for code in falling_codes(values, runs)]
+    if falls:
+        raise TrimError(f"levels fall inside a segment (by over {1e6 * FALL:.0f} uV) at {named('step', falls)}")
+    slips = span_slips(values, runs) + overlap_slips(values, runs)
+    if slips:
+        raise TrimError("; ".join(slips))
+
+
+def checked_runs(values):
+    """The raw codes of each segment that are checked, from the ISB code of
+    the lower end code to that of the upper one.
+
+    The rest lies outside the span, and near ground the output does not
+    follow the string.
+    """
+    bottom, top = end_codes(values)
+    if bottom > top:
+        raise TrimError(f"the code nearest {SPAN_LOW} V, {bottom}, lies above the one nearest {SPAN_HIGH} V, {top}")
+    first, stop = bottom - bottom % ISB_CODES, top - top % ISB_CODES + ISB_CODES
+    return [range(max(first, start), min(stop, start + SEGMENT_CODES))
+            for start in range(0, RAW_CODES, SEGMENT_CODES)]
+
+
+def far_codes(values, runs):
+    """Codes whose level lies more than FAR from where each of its two nearest
+    neighbours in its run puts it, a median step of the run per code apart."""
+    far = []
+    for run in runs:
+        if len(run) > 2:
+            step = statistics.median(values[code + 1] - values[code] for code in run[:-1])
+            far += [code for code in run
+                    if all(abs(values[code] - values[near] - (code - near) * step) > FAR
+                           for near in neighbours(code, run))]
+    return far
+
+
+def neighbours(code, run):
+    """The two codes of RUN nearest CODE: one each side, or the next two at an end."""
+    if code == run[0]:
+        return code + 1, code + 2
+    if code == run[-1]:
+        return code - 1, code - 2
+    return code - 1, code + 1
+
+
+def falling_codes(values, runs):
+    """Codes of a run whose next level lies more than FALL under their own."""
+    return [code for run in runs for code in run[:-1] if values[code + 1] < values[code] - FALL]
+
+
+def span_slips(values, runs):
+    """What is wrong with the span, top level less bottom level, of each
+    segment checked whole."""
+    spans = {(run[0], run[-1]): values[run[-1]] - values[run[0]] for run in runs if len(run) == SEGMENT_CODES}
+    return [f"segment {low // SEGMENT_CODES} (codes {low} to {high}) spans {1e3 * span:.2f} mV,"
+            f" over {1e3 * SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
+            for (low, high), span, others in odd_ones(spans)]
+
+
+def overlap_slips(values, runs):
+    """What is wrong with the overlap, top level of a segment less bottom
+    level of the next, of each pair of neighbouring checked segments."""
+    pairs = [(lower[-1], upper[0]) for lower, upper in zip(runs, runs[1:])
+             if lower and upper and upper[0] == lower[-1] + 1]
+    overlaps = {(top, bottom): values[top] - values[bottom] for top, bottom in pairs}
+    return [f"segments {top // SEGMENT_CODES} and {bottom // SEGMENT_CODES} overlap by {1e3 * overlap:.2f} mV"
+            f" (codes {top} and {bottom}), over {1e3 * SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
+            for (top, bottom), overlap, others in odd_ones(overlaps)]
+
+
+def odd_ones(sizes):
+    """(key, size, median of the others) for each of SIZES that lies more than
+    SLIP from the median of the others."""
+    odd = []
+    for key, size in sizes.items():
+        others = [other for name, other in sizes.items() if name != key]
+        if others and abs(size - statistics.median(others)) > SLIP:
+            odd.append((key, size, statistics.median(others)))
+    return odd
+
+
+def named(noun, items, shown=8):
+    """'NOUN item' for one item, else their count and the first SHOWN."""
+    if len(items) == 1:
+        return f"{noun} {items[0]}"
+    listed = ", ".join(str(item) for item in items[:shown]) + (", ..." if len(items) > shown else "")
+    return f"{len(items)} {noun}s: {listed}"
 
 
 # ---------------------------------------------------------------- map
@@ -161,20 +298,31 @@ def nearest(ranked, codes, target):
     return codes[index]
 
 
+def end_codes(values):
+    """(raw code nearest SPAN_LOW, raw code nearest SPAN_HIGH), the second's
+    level above the first's."""
+    ranked, codes = rank(values)
+    bottom, top = nearest(ranked, codes, SPAN_LOW), nearest(ranked, codes, SPAN_HIGH)
+    if not values[top] > values[bottom]:
+        raise TrimError(f"the level nearest {SPAN_HIGH} V does not lie above the level nearest {SPAN_LOW} V")
+    return bottom, top
+
+
+def line(values, bottom, top):
+    """Target of each 10-bit code: its place on the line through the levels of
+    raw codes BOTTOM and TOP."""
+    low, high = values[bottom], values[top]
+    return [low + (high - low) * code / FULL_SCALE for code in range(CODES)]
+
+
 def choose_map(levels):
     """Raw code for each 10-bit code: ends nearest 0.1 V and 1.9 V, the rest
     nearest their place on the line through the two end levels."""
     values = transfer(levels)
     ranked, codes = rank(values)
-
-    bottom = nearest(ranked, codes, SPAN_LOW)
-    top = nearest(ranked, codes, SPAN_HIGH)
-    low, high = values[bottom], values[top]
-    if not high > low:
-        raise TrimError(f"the level nearest {SPAN_HIGH} V does not lie above the level nearest {SPAN_LOW} V")
-
-    inner = [nearest(ranked, codes, low + (high - low) * code / FULL_SCALE) for code in range(1, FULL_SCALE)]
-    return [bottom] + inner + [top]
+    bottom, top = end_codes(values)
+    targets = line(values, bottom, top)
+    return [bottom] + [nearest(ranked, codes, target) for target in targets[1:-1]] + [top]
 
 
 def checked_map(code_map, raw_codes=RAW_CODES):
@@ -189,6 +337,83 @@ def checked_map(code_map, raw_codes=RAW_CODES):
         if isinstance(word, bool) or not isinstance(word, numbers.Integral) or not 0 <= word < raw_codes:
             raise TrimError(f"map entry {code} is {word!r}, not a raw code in 0 to {raw_codes - 1}")
     return [int(word) for word in words]
+
+
+# ---------------------------------------------------------------- quiet map
+
+def segment(raw_code):
+    """MSB segment of RAW_CODE."""
+    return raw_code // SEGMENT_CODES
+
+
+def segment_changes(code_map):
+    """How many steps between adjacent codes of CODE_MAP change MSB segment."""
+    return sum(segment(lower) != segment(upper) for lower, upper in zip(code_map, code_map[1:]))
+
+
+@dataclass(frozen=True)
+class Segment:
+    """The levels of one MSB segment, sorted, and the raw code of each."""
+    ranked: list
+    codes: list
+
+    @classmethod
+    def of(cls, values, number):
+        """Segment NUMBER of the transfer VALUES."""
+        start = number * SEGMENT_CODES
+        ranked, codes = rank(values[start:start + SEGMENT_CODES])
+        return cls(ranked, [start + code for code in codes])
+
+    def nearest(self, target):
+        """Raw code of the level nearest TARGET, as nearest()."""
+        return nearest(self.ranked, self.codes, target)
+
+    def miss(self, target):
+        """Distance from TARGET to the nearest level."""
+        above = bisect.bisect_left(self.ranked, target)
+        return min(abs(level - target) for level in self.ranked[max(above - 1, 0):above + 1])
+
+
+def choose_quiet_map(levels):
+    """Raw code for each 10-bit code, changing segment once in each overlap:
+    the ends and targets of choose_map, and each other code nearest its
+    target among the raw codes of its segment (assigned_segments)."""
+    values = transfer(levels)
+    bottom, top = end_codes(values)
+    targets = line(values, bottom, top)
+    segments = [Segment.of(values, number) for number in range(SEGMENTS)]
+    assigned = assigned_segments(targets, segments, segment(bottom), segment(top))
+    inner = [segments[assigned[code]].nearest(targets[code]) for code in range(1, FULL_SCALE)]
+    return [bottom] + inner + [top]
+
+
+def assigned_segments(targets, segments, first, last):
+    """Segment of each 10-bit code: FIRST, one up at each change code, LAST
+    from the last change code on; no change code precedes the one before."""
+    if last < first:
+        raise TrimError(f"the segment of the upper end, {last}, lies below that of the lower end, {first}")
+    changes = list(accumulate((change_code(targets, segments[number], segments[number + 1])
+                               for number in range(first, last)), max))
+    return [first + bisect.bisect_right(changes, code) for code in range(CODES)]
+
+
+def change_code(targets, lower, upper):
+    """First 10-bit code in segment UPPER rather than LOWER.
+
+    The codes it affects are the inner codes whose targets lie in the
+    overlap, between the lowest level of UPPER and the highest of LOWER (or
+    in the gap between them). Of the splits of those codes, lower ones in
+    LOWER and the rest in UPPER, it takes the one whose worst error is
+    least; at equal worst errors the next worst decides, and so on, and at
+    equal errors throughout the lowest change code.
+    """
+    start = bisect.bisect_left(targets, upper.ranked[0], 1, FULL_SCALE)
+    stop = bisect.bisect_right(targets, lower.ranked[-1], 1, FULL_SCALE)
+    affected = range(min(start, stop), max(start, stop))
+    below = [lower.miss(targets[code]) for code in affected]
+    above = [upper.miss(targets[code]) for code in affected]
+    split = min(range(len(affected) + 1), key=lambda n: sorted(below[:n] + above[n:], reverse=True))
+    return affected.start + split
 
 
 # ---------------------------------------------------------------- figures
@@ -284,10 +509,12 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = Parser(prog="python3 -m pelta.trim",
+    parser = Parser(prog="pelta-trim",
                     description="Writes the trim map of a measured raw transfer.")
     parser.add_argument("transfer", help="tester file, one code,volts a line")
     parser.add_argument("map", help="map file to write, one hex word a line")
+    parser.add_argument("--quiet", action="store_true",
+                        help="change MSB segment once in each overlap (choose_quiet_map)")
 
     try:
         arguments = parser.parse_args(argv)
@@ -295,7 +522,7 @@ def main(argv=None):
             raise TrimError("the map would overwrite the transfer")
         levels = read_transfer(arguments.transfer)
         check_transfer(levels)
-        code_map = choose_map(levels)
+        code_map = (choose_quiet_map if arguments.quiet else choose_map)(levels)
         result = figures(levels, code_map)
         write_map(arguments.map, code_map)
     except TrimError as error:
@@ -306,6 +533,7 @@ def main(argv=None):
     print(f"dnl_lsb = {result.dnl_lsb:.4f}")
     print(f"offset_mv = {1e3 * result.offset_v:.4f}")
     print(f"gain_error_pct = {1e2 * result.gain_error:.4f}")
+    print(f"segment_changes = {segment_changes(code_map)}")
     return 0
 
 

@@ -230,6 +230,21 @@ def test_written_transfer_reads_back_through_the_trim(tmp_path):
     assert back == pytest.approx(volts, abs=1e-9)
 
 
+def test_tested_transfer_is_the_tester_file_read_back(tmp_path, capsys):
+    volts = trim.read_transfer(CASES / "trim_model_tt.csv")
+    tested = modelbench.tested_transfer(tmp_path, volts)
+    assert tested == pytest.approx(volts, abs=1e-9)
+    assert trim.read_transfer(tmp_path / "transfer_trim.csv") == tested
+    assert capsys.readouterr().err == ""
+
+
+def test_tested_transfer_reports_a_refusal_and_goes_on(tmp_path, capsys):
+    volts = trim.read_transfer(CASES / "trim_broken_wrong_reading.csv")
+    assert modelbench.tested_transfer(tmp_path, volts) == pytest.approx(volts, abs=1e-9)
+    assert capsys.readouterr().err == ("model bench: the trim would reject this part: levels far from their"
+                                       " neighbours in a segment (over 3.52 mV off) at code 1000\n")
+
+
 # ---------------------------------------------------------------- agreement
 
 def test_draw_is_fixed_and_inside_the_span():
