@@ -43,7 +43,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(BUILD)/layout/pelta_array.gds
 
-$(BUILD)/layout/pelta_array.gds: layout/pelta_array.tcl layout/extblock.py
+# The placement and routing tables are committed; this writes them again
+# from the schematic, and tests/test_array_tables.py compares the two.
+.PHONY: tables
+tables:
+	$(PYTHON) tools/array_tables.py layout/pelta_array_tables.tcl
+
+$(BUILD)/layout/pelta_array.gds: layout/pelta_array.tcl layout/pelta_array_tables.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@ $(@D)/pelta_array_magic.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pelta_array.tcl \

@@ -28,206 +28,12 @@ set nwell_y     {25.1 32.9 59.8}
 set ring_bottom 61.8
 set ring_width  0.8
 
-# ---------------------------------------------------------------- placement
-# unit, row, column, net at its top end, net at its bottom end. The array
-# centre is row 1, column 16. RT holds the centre and four point-symmetric
-# pairs, every rA, rB and the overlap section one pair, and every ISB step a
-# triple whose offsets sum to zero. Columns 0 and 32, and 1 and 31 of row 1,
-# are dummies.
-set placement {
-    xrt0      0 24  rt_1    vref
-    xrt1      2  8  rt_1    rt_2
-    xrt2      1 11  rt_2    rt_3
-    xrt3      1 21  rt_4    rt_3
-    xrt4      1 16  rt_4    rt_5
-    xrt5      1  6  rt_6    rt_5
-    xrt6      1 26  rt_6    rt_7
-    xrt7      2 27  rt_7    rt_8
-    xrt8      0  5  rt_8    a8
-    xro0      1 19  ro_1    a8
-    xro1      1 13  ro_1    n8
-    xrb7_0    1 27  rb7_1   n8
-    xrb7_1    1  5  rb7_1   a7
-    xra7_0    2 30  a7      ra7_1
-    xra7_1    0  2  ra7_1   n7
-    xrb6_0    0 12  rb6_1   n7
-    xrb6_1    2 20  a6      rb6_1
-    xra6_0    2 11  a6      ra6_1
-    xra6_1    0 21  ra6_1   n6
-    xrb5_0    1 30  rb5_1   n6
-    xrb5_1    1  2  rb5_1   a5
-    xra5_0    0  1  ra5_1   a5
-    xra5_1    2 31  ra5_1   n5
-    xrb4_0    0 25  rb4_1   n5
-    xrb4_1    2  7  a4      rb4_1
-    xra4_0    2  2  a4      ra4_1
-    xra4_1    0 30  ra4_1   n4
-    xrb3_0    0 26  rb3_1   n4
-    xrb3_1    2  6  a3      rb3_1
-    xra3_0    2 28  a3      ra3_1
-    xra3_1    0  4  ra3_1   n3
-    xrb2_0    2  4  n3      rb2_1
-    xrb2_1    0 28  rb2_1   a2
-    xra2_0    2 13  a2      ra2_1
-    xra2_1    0 19  ra2_1   n2
-    xrb1_0    1 20  rb1_1   n2
-    xrb1_1    1 12  rb1_1   a1
-    xra1_0    2 15  a1      ra1_1
-    xra1_1    0 17  ra1_1   n1
-    xrb0_0    2  5  n1      rb0_1
-    xrb0_1    0 27  rb0_1   a0
-    xra0_0    2  3  a0      ra0_1
-    xra0_1    0 29  ra0_1   avss
-    xri15_0   0 23  ri15_1  vh
-    xri15_1   1 24  ri15_2  ri15_1
-    xri15_2   2  1  tap15   ri15_2
-    xri14_0   0  8  ri14_1  tap15
-    xri14_1   2 17  ri14_1  ri14_2
-    xri14_2   1 23  ri14_2  tap14
-    xri13_0   1 18  ri13_1  tap14
-    xri13_1   2 23  ri13_2  ri13_1
-    xri13_2   0  7  ri13_2  tap13
-    xri12_0   0 22  ri12_1  tap13
-    xri12_1   1  7  ri12_2  ri12_1
-    xri12_2   2 19  tap12   ri12_2
-    xri11_0   1 10  ri11_1  tap12
-    xri11_1   2 18  ri11_2  ri11_1
-    xri11_2   0 20  ri11_2  tap11
-    xri10_0   0  9  ri10_1  tap11
-    xri10_1   2 25  ri10_1  ri10_2
-    xri10_2   1 14  ri10_2  tap10
-    xri9_0    0 14  ri9_1   tap10
-    xri9_1    1 22  ri9_2   ri9_1
-    xri9_2    2 12  tap9    ri9_2
-    xri8_0    0  6  ri8_1   tap9
-    xri8_1    1 28  ri8_2   ri8_1
-    xri8_2    2 14  tap8    ri8_2
-    xri7_0    0 13  ri7_1   tap8
-    xri7_1    1 25  ri7_2   ri7_1
-    xri7_2    2 10  ri7_2   tap7
-    xri6_0    1  3  tap7    ri6_1
-    xri6_1    0 16  ri6_1   ri6_2
-    xri6_2    2 29  ri6_2   tap6
-    xri5_0    0 31  ri5_1   tap6
-    xri5_1    1  8  ri5_2   ri5_1
-    xri5_2    2  9  tap5    ri5_2
-    xri4_0    2 16  tap5    ri4_1
-    xri4_1    1 29  ri4_1   ri4_2
-    xri4_2    0  3  ri4_2   tap4
-    xri3_0    0 10  ri3_1   tap4
-    xri3_1    1 17  ri3_2   ri3_1
-    xri3_2    2 21  tap3    ri3_2
-    xri2_0    2 22  tap3    ri2_1
-    xri2_1    1 15  ri2_1   ri2_2
-    xri2_2    0 11  ri2_2   tap2
-    xri1_0    2 24  tap2    ri1_1
-    xri1_1    0 15  ri1_2   ri1_1
-    xri1_2    1  9  tap1    ri1_2
-    xri0_0    0 18  ri0_1   tap1
-    xri0_1    2 26  ri0_1   ri0_2
-    xri0_2    1  4  ri0_2   vl
-}
-
-# ---------------------------------------------------------------- routing
-# net, lane x in um or "-", then channel and track pairs. Channel k lies
-# below row k; tracks count up from the bottom of each channel. AVSS has no
-# tracks: its terminals drop onto the guard ring.
-set routing {
-    a0       107.20  {0 15 3 2}
-    a1       106.40  {0 4 1 20 3 4}
-    a2       142.20  {0 6 3 10}
-    a3       134.40  {0 3 3 5}
-    a4        80.00  {0 7 3 1}
-    a5        79.20  {0 2 1 1}
-    a6       141.40  {0 8 3 1}
-    a7       156.20  {0 3 1 7 3 1}
-    a8       135.20  {0 11 1 19}
-    ca            -  {0 1}
-    cb            -  {0 4}
-    n1        99.40  {0 10 3 4}
-    n2       143.00  {0 4 1 0}
-    n3        78.40  {0 9 3 3}
-    n4            -  {0 7}
-    n5       198.20  {0 9 2 0}
-    n6       191.20  {0 4 1 1}
-    n7            -  {0 5}
-    n8            -  {1 2}
-    ra0_1    119.60  {1 8 2 3}
-    ra1_1    120.40  {1 9 2 11}
-    ra2_1    113.40  {1 0 2 17}
-    ra3_1    122.00  {1 6 2 3}
-    ra4_1    127.40  {1 9 2 1}
-    ra5_1    104.80  {1 0 3 3}
-    ra6_1    100.20  {1 17 2 14}
-    ra7_1     94.00  {1 2 2 16}
-    rb0_1    114.20  {1 12 2 7}
-    rb1_1         -  {2 15}
-    rb2_1    121.20  {1 15 2 5}
-    rb3_1    126.60  {1 6 2 9}
-    rb4_1    105.60  {1 22 2 11}
-    rb5_1         -  {2 2}
-    rb6_1     97.80  {1 21 2 19}
-    rb7_1         -  {2 8}
-    ri0_1    160.80  {1 18 3 4}
-    ri0_2         -  {2 6}
-    ri1_1    140.60  {0 17 2 4}
-    ri1_2         -  {1 15}
-    ri2_1         -  {2 21}
-    ri2_2         -  {1 19}
-    ri3_1         -  {1 18}
-    ri3_2         -  {2 11}
-    ri4_1         -  {2 7}
-    ri4_2         -  {1 4}
-    ri5_1         -  {1 13}
-    ri5_2         -  {2 14}
-    ri6_1         -  {1 3}
-    ri6_2    161.60  {0 1 3 7}
-    ri7_1         -  {1 14}
-    ri7_2    128.20  {2 9 3 8}
-    ri8_1         -  {1 10}
-    ri8_2         -  {2 14}
-    ri9_1         -  {1 21}
-    ri9_2         -  {2 13}
-    ri10_1   125.80  {1 16 3 0}
-    ri10_2        -  {2 20}
-    ri11_1        -  {2 4}
-    ri11_2   136.00  {1 20 3 7}
-    ri12_1        -  {1 11}
-    ri12_2        -  {2 12}
-    ri13_1        -  {2 1}
-    ri13_2   111.80  {1 12 3 2}
-    ri14_1    93.20  {1 14 3 9}
-    ri14_2        -  {2 5}
-    ri15_1        -  {1 0}
-    ri15_2        -  {2 0}
-    ro_1          -  {2 18}
-    rt_1     118.80  {1 3 3 0}
-    rt_2          -  {2 13}
-    rt_3          -  {1 1}
-    rt_4          -  {2 22}
-    rt_5          -  {1 9}
-    rt_6          -  {2 10}
-    rt_7     190.40  {1 0 3 0}
-    rt_8     115.00  {1 8 2 17}
-    tap1      72.20  {0 3 2 14}
-    tap2      91.60  {0 6 3 6}
-    tap3     112.60  {0 8 3 4}
-    tap4          -  {0 7}
-    tap5      73.00  {0 10 3 7}
-    tap6     157.00  {0 12 2 11}
-    tap7      49.60  {0 14 2 4}
-    tap8      85.40  {0 16 3 3}
-    tap9      66.00  {0 13 3 6}
-    tap10     92.40  {0 17 1 22}
-    tap11         -  {0 13}
-    tap12     98.60  {0 10 1 17 3 11}
-    tap13         -  {0 14}
-    tap14    129.00  {0 6 1 16}
-    tap15     56.60  {0 15 3 0}
-    vh            -  {0 16}
-    vl       149.20  {0 0 1 5}
-    vref     202.80  {0 1 3 0}
-}
+# ---------------------------------------------------------------- placement and routing
+# Both tables are written by tools/array_tables.py (make tables). The array
+# centre is row 1, column 16; columns 0 and 32, and 1 and 31 of row 1, are
+# dummies. Channel k lies below row k, and tracks count up from the bottom of
+# each channel. AVSS has no tracks: its terminals drop onto the guard ring.
+source [file join [file dirname [info script]] pelta_array_tables.tcl]
 
 # ---------------------------------------------------------------- drawing procedures
 proc snap {value} {
@@ -465,9 +271,11 @@ for {set row 0} {$row < $rows} {incr row} {
 lappend dummies {1 1} {1 31}
 foreach spot $dummies {
     lassign $spot row column
+    set taken($row,$column) dummy
     place $cells(rppd) [column_x $column] [expr {$row_y($row) + $unit_height / 2.0}]
 }
 foreach {unit row column top_net bottom_net} $placement {
+    if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} { error "$unit: spot $row $column off the array" }
     if {[info exists taken($row,$column)]} { error "$unit: spot $row $column taken twice" }
     set taken($row,$column) $unit
     place $cells(rppd) [column_x $column] [expr {$row_y($row) + $unit_height / 2.0}]
@@ -546,6 +354,7 @@ foreach {unit row column top_net bottom_net} $placement {
 }
 
 # ---------------------------------------------------------------- risers
+set verticals {}
 foreach riser $risers {
     lassign $riser x y net
     if {$net eq "avss"} {
@@ -561,6 +370,7 @@ foreach riser $risers {
     vwire m3 $x $y $track_top
     pad via2 $x $track_top
     lappend points($net,0) $x
+    lappend verticals [list $x $y $track_top $net]
 }
 
 # ---------------------------------------------------------------- tracks and lanes
@@ -597,6 +407,19 @@ foreach {net lane tracks} $routing {
     }
     if {$lane ne "-"} {
         vwire m3 $lane $lane_low $lane_high
+        lappend verticals [list $lane $lane_low $lane_high $net]
+    }
+}
+
+# m3 lanes and risers of two nets: 0.6 um apart, or apart in y
+foreach first $verticals {
+    lassign $first x low high net
+    foreach second $verticals {
+        lassign $second other_x other_low other_high other_net
+        if {$net ne $other_net && abs($x - $other_x) < 0.6
+                && $low < $other_high + 0.6 && $other_low < $high + 0.6} {
+            error "$net and $other_net meet in m3 at x $x"
+        }
     }
 }
 

@@ -174,6 +174,16 @@ def run_case(tmp_path, case, trim_case=None):
     return post(tmp_path)
 
 
+def test_cases_are_their_generator_output(tmp_path):
+    result = subprocess.run([sys.executable, str(CASES / "make_array_cases.py"), str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("array_*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_post_on_ideal_string(tmp_path):
     # pitch 0.24 V, ISB step 20 mV, span 0.32 V
     result = run_case(tmp_path, "array_ideal.txt")
