@@ -5,16 +5,18 @@
 
 * ---------------------------------------------------------------- supplies
 vavdd   avdd     0     {vdd}
+vdvdd   dvdd     0     {dvdd}
 vref    vref_src 0     2.5
 rref    vref_src vref  100
 
 * ---------------------------------------------------------------- array
-* The switch wells (VW) sit on the VREF pin. The macro feeds them through
-* about 100 kOhm, which carries junction leakage alone, so it is left out.
-xa vref ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
+* The string reaches VREF through the macro's VREF switch, whose resistance
+* scales every level, and its wells are fed as in the macro.
+xpower 0 dvdd vref vs vw on off avdd 0 pelta_power
+xa vs ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
-+ vref 0 pelta_array
++ vw 0 pelta_array
 
 * interpolator gate load
 xlca    ca  0  cparasitic c=0.2p
@@ -85,15 +87,15 @@ btb16 tb16 0 v = off(tap(16))
 
 * ---------------------------------------------------------------- MSB switch alone
 * sizes as in pelta_array; on-resistance over the string range
-xron    ron_a  ron_b  avdd 0     vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xron    ron_a  ron_b  avdd 0     vw   0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 vron_a  ron_a  0      0
 vron_b  ron_b  ron_a  -1m
 * leakage out of an off switch's string node: A8 against VL at ground, and
 * a low node against VH at A8
-xoffh   offh_a offh_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xoffh   offh_a offh_b 0    avdd  vw   0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 voffh_a offh_a 0      2.0
 voffh_b offh_b 0      0
-xoffl   offl_a offl_b 0    avdd  vref 0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
+xoffl   offl_a offl_b 0    avdd  vw   0 pelta_tgate wn=40u wp=120u ngn=2 ngp=4
 voffl_a offl_a 0      0.2
 voffl_b offl_b 0      2.0
 

@@ -34,17 +34,27 @@ def pwl(points, low, high):
     return "pwl(" + " ".join(words) + ")"
 
 
-def inputs(loads, dvdd, period=PERIOD):
+def clock(dvdd, period=PERIOD, edges=None):
+    """A free-running clock, or with EDGES one that pulses only at those edge
+    numbers, each pulse half a period wide."""
+    if edges is None:
+        return f"vclk clk_src 0 pulse(0 {dvdd} {FIRST_EDGE - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.9g} {period:g})"
+    points = [(0, 0)]
+    for number in sorted(set(edges)):
+        points += [(edge_time(number, period), 1), (edge_time(number, period) + period / 2, 0)]
+    return f"vclk clk_src 0 {pwl(points, 0, dvdd)}"
+
+
+def inputs(loads, dvdd, period=PERIOD, gated=False):
     """Deck lines that drive nodes clk, rst, load and code0 to code10: reset,
     then each (edge number, code) of LOADS.
 
     The code is set half a period before its sampling edge, LOAD is high
     across that edge alone, and the decoder's outputs follow one edge later.
+    A GATED clock pulses only at those two edges of each load.
     """
-    lines = [
-        f"vclk clk_src 0 pulse(0 {dvdd} {FIRST_EDGE - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.9g} {period:g})",
-        f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 1)], 0, dvdd)}",
-    ]
+    edges = [number + shift for number, _ in loads for shift in (0, 1)] if gated else None
+    lines = [clock(dvdd, period, edges), f"vrst rst_src 0 {pwl([(0, 0), (RESET_RELEASE, 1)], 0, dvdd)}"]
     load_points, code_points = [(0, 0)], {bit: [(0, 0)] for bit in range(11)}
     for number, code in loads:
         sample = edge_time(number, period)

@@ -31,4 +31,12 @@ xoutn  out  nb avss avss sg13_hv_nmos w=1u l=0.45u   $ 0.35 pF in 2.5 ns (10-90%
 xoutp  out  nb avdd avdd sg13_hv_pmos w=2.5u l=0.4u  $ 2.5x nmos for equal edges
 xoutbn outb na avss avss sg13_hv_nmos w=1u l=0.45u   $ as xoutn
 xoutbp outb na avdd avdd sg13_hv_pmos w=2.5u l=0.4u  $ as xoutp
+
+* estimated wire loads
+* Without them the latch nodes carry device charge alone, and the solver
+* stalls where a latch released with DVDD still low regenerates.
+xwna   na   avss cparasitic c=2f
+xwnb   nb   avss cparasitic c=2f
+xwnd   nd   avss cparasitic c=1f
+xwinb  inb  avss cparasitic c=1f
 .ends pelta_levelshift

@@ -26,7 +26,7 @@ xoffp  off   on    avdd  avdd sg13_hv_pmos w=4u    l=0.4u
 * ------------------------------------------------------------ VREF switch
 * The gate inverter runs from VREF, so the switch stays open while AVDD is
 * absent and the string cannot feed the switch junctions.
-xvsw   vs    vgate vref  vref sg13_hv_pmos w=50u   l=0.4u ng=5   $ 20 uA of string current, about 100 Ohm
+xvsw   vs    vgate vref  vref sg13_hv_pmos w=50u   l=0.4u ng=5   $ 20 uA of string current, 107 to 128 Ohm
 xvgp   vgate on    vref  vref sg13_hv_pmos w=1u    l=0.4u
 xvgn   vgate on    avss  avss sg13_hv_nmos w=1u    l=0.45u
 

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# topbench.py  Decks of the whole macro with its gate decoder
+# ---------------------------------------------------------------------------
+"""Deck text for benches that run the top level pelta, whose decoder is
+built from the kit's standard cells by make, so the decoder's own edges and
+its state without DVDD are simulated.
+"""
+
+import os
+from pathlib import Path
+
+from .stepbench import ROOT
+
+GATES = ROOT / "build/gates/pelta_decoder.spice"
+
+MACRO = """\
+xmacro vref ibias vout pd clk rst load
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
++ dvdd avdd 0 pelta
+cload vout 0 10p
+rref  vrefsrc vref 100
+rbias ibias 0 10meg
+"""
+
+# Switch gates of the string: MSB and tap switches, NMOS side and PMOS side
+ENABLES = [f"m{m}" for m in range(8)] + [f"t{i}" for i in range(17)]
+SWITCH_NODES = [f"v(xmacro.xcore.{name})" for name in ENABLES] + [f"v(xmacro.xcore.{name[0]}b{name[1:]})" for name in ENABLES]
+
+
+def deck(title, body, environment):
+    """A whole deck: the corner's models and blocks, the kit's cells, the
+    gate decoder, the two levels and the macro with its loads."""
+    if not GATES.is_file():
+        raise RuntimeError(f"{GATES} is missing: run make first")
+    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return "\n".join([
+        title,
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".include {kit_cells}",
+        f".include {GATES}",
+        f".include {ROOT / 'spice/pelta_core.spice'}",
+        f".include {ROOT / 'spice/pelta.spice'}",
+        # With the default 1 uV node tolerance Newton stalls in the kit's cells
+        # at some clock edges ("timestep too small"); 10 uV is far below the mV
+        # the benches resolve.
+        ".option method=gear reltol=1e-4 klu vntol=1e-5",
+        MACRO,
+        *body,
+        ".end",
+        "",
+    ])
+
+
+# Supply ramp from AVSS, so that a case with a supply absent starts from an
+# operating point with every node at AVSS
+RAMP = (0.1e-6, 1.1e-6)
+
+
+def supply(name, node, level, ramp=None):
+    """A supply or reference source at LEVEL, or ramped from AVSS over the
+    (start, end) times of RAMP."""
+    if ramp is None:
+        return f"{name} {node} 0 {level}"
+    return f"{name} {node} 0 pwl(0 0 {ramp[0]:g} 0 {ramp[1]:g} {level})"
+
+
+def held_inputs():
+    """Every decoder input held at AVSS, as with DVDD absent."""
+    return ["vclk clk 0 0", "vrst rst 0 0", "vload load 0 0"] + [f"vcode{bit} code{bit} 0 0" for bit in range(11)]
+
+
+def pin(name, points, high):
+    """An AVDD-domain pin driven through 1 kOhm by levels at (time, 0 or 1)
+    POINTS, with 10 ns edges."""
+    words = ["0", f"{high if points[0][1] else 0}"]
+    for time, level in points[1:]:
+        words += [f"{time - 5e-9:.9g}", f"{0 if level else high}", f"{time + 5e-9:.9g}", f"{high if level else 0}"]
+    return [f"v{name} {name}_src 0 pwl({' '.join(words)})", f"r{name} {name}_src {name} 1k"]
