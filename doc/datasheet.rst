@@ -22,6 +22,12 @@ section 5 writes a map of 1024 raw codes, and the chip then loads the raw code o
 each 10-bit code. Figures before trim are called raw in this datasheet, figures after it
 trimmed.
 
+Every string switch and interpolator mux has its n-well on VW, which the VREF pin feeds through
+100 kOhm. The wells lie above every string node, so their junctions stay reverse biased and leak
+little at 85 C, a gate edge charges the well rather than the VREF pin, and no switch conducts
+into AVDD while AVDD is absent. A high level on PD, or the absence of DVDD, puts the macro in its
+off state (section 8).
+
 2. Pins
 =======
 
@@ -51,11 +57,15 @@ ground.
    * - VREF
      - input
      - AVDD
-     - 2.5 V through at most 100 Ohm, about 21 uA into the string
+     - 2.5 V through at most 100 Ohm, about 21 uA into the string, disconnected in the off state
    * - IBIAS
      - output
      - AVDD
-     - 2 uA drawn out of the pin by a sink of 10 MOhm or more
+     - 2 uA drawn out of the pin by a sink of 10 MOhm or more, clamped to AVSS in the off state
+   * - PD
+     - input
+     - AVDD
+     - power-down, high active at AVDD level; must not float
    * - VOUT
      - output
      - AVDD
@@ -137,8 +147,7 @@ The macro is specified over the conditions below. The sign-off corners are tt (3
 ===============
 
 The decoder registers CODE on LOAD and decodes it one clock later into 30 controls, which level
-shifters take to AVDD. Each output is active low at the decoder and active high after the kit
-inverter that drives its shifter. For raw code s = {m, i, k} with m = s[10:8], i = s[7:4] and
+shifters take to AVDD. Each output is active high and drives its shifter directly. For raw code s = {m, i, k} with m = s[10:8], i = s[7:4] and
 k = s[3:0] the controls are:
 
 .. list-table::
@@ -150,19 +159,19 @@ k = s[3:0] the controls are:
      - Width
      - Value for code {m, i, k}
    * - [7:0]
-     - msb_sel
+     - msb
      - 8
      - one-hot m: closes VL to N_m and VH to A_(m+1)
    * - [24:8]
-     - isb_tap
+     - tap
      - 17
      - taps i and i+1 closed
    * - [28:25]
-     - lsb_b
+     - lsb
      - 4
      - group j on CB when k[j] XOR i[0]
    * - [29]
-     - lsb_fix
+     - lsbf
      - 1
      - fixed unit on CB when i[0] (the reversal on odd ISB codes)
 
@@ -172,18 +181,50 @@ The decoder resets to the decode of raw code 0.
 ==================
 
 The tester measures all 2048 raw levels at 27 C and AVDD 3.3 V and writes them as a CSV file of
-``code,volts`` lines in any order, where lines that start with ``#`` are comments.
-``python3 -m pelta.trim TRANSFER.csv MAP.hex`` sorts the
-levels and chooses the raw codes of codes 0 and 1023 first, as the levels nearest 0.1 V and
-1.9 V. Every other code C targets the point C/1023 of the way along the line through those two
-measured levels and takes the raw code whose level lies nearest it, found by binary search. At
-equal distance the lower level wins. The map is written as 1024 lines of one three-digit hex
-word (11 bits), readable by ``$readmemh``, through a temporary file that is renamed when
-complete. The command prints the expected INL and DNL of the map.
+``code,volts`` lines in any order, where lines that start with ``#`` are comments. ``make``
+installs the trim as the command ``pelta-trim``, which runs from any folder (``python3 -m
+pelta.trim`` is the same program). ``pelta-trim TRANSFER.csv MAP.hex`` sorts the levels and
+chooses the raw codes of codes 0 and 1023 first, as the levels nearest 0.1 V and 1.9 V. Every
+other code C targets the point C/1023 of the way along the line through those two measured
+levels and takes the raw code whose level lies nearest it, found by binary search. At equal
+distance the lower level wins. The map is written as 1024 lines of one three-digit hex word
+(11 bits), readable by ``$readmemh``, through a temporary file that is renamed when complete.
+The command prints the expected INL and DNL of the map.
+
+The nearest-level map changes MSB segment at about a quarter of its steps between adjacent
+codes, because inside each overlap the nearest level alternates between the two segments. A step
+that changes segment moves the whole ISB string by one MSB pitch, which gives the glitch of
+section 9. ``pelta-trim --quiet`` writes the quiet map, which changes segment once in each
+overlap and so at 7 steps at most. Each code takes the nearest level of its assigned segment, the segment
+never falls as the code rises, and each change sits at the code of the overlap that keeps the
+largest error of the codes around it least. The quiet map is recommended where the code changes
+while a sensor reads out. It costs little linearity, as section 7 gives.
 
 The trim refuses a transfer and writes nothing when a code is missing, repeated or out of range,
 a value is not a number, the levels do not reach 0.1 V and 1.9 V, or the largest gap of the
-sorted levels in the span exceeds 0.85 LSB. The model bench of section 7 calls the same code.
+sorted levels in the span exceeds 0.85 LSB. It also refuses, naming the codes, a transfer that
+breaks the raw DAC's structure, as a wrong reading or a tester with two code bits swapped does:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Check inside each segment, in code order
+     - Limit
+     - Reason
+   * - Level against the line through its two nearest neighbours
+     - 2 LSB
+     - good levels miss by at most about 1 LSB of interpolator error
+   * - Fall from one code to the next
+     - 60 uV
+     - twice the tester's noise after averaging
+   * - Span of a segment, and overlap with the next, against the median of the others
+     - 4.92 mV
+     - a quarter of an ISB step; a lost or wrong tap moves them by a whole step
+
+The codes below the ISB step that holds the level nearest 0.1 V, and above the one that holds the
+level nearest 1.9 V, are not checked, because the buffer floors near ground. The model bench of
+section 7 calls the same code.
 
 6. Raw figures
 ==============

@@ -81,7 +81,8 @@ with the default integration settings. Every bench that holds the buffer sets ``
 ``.pz`` on the whole buffer returned about 1400 roots, most of them spurious, with right-half-plane
 roots below 1 Hz. The pz bench therefore places the folding-node pole from the admittance of that
 node measured in an AC run with VOUT held, and gives the compensation zero from the cascode's
-transconductance and the 1.6 pF capacitor.
+transconductance and the compensation capacitor into the folding node, read from the netlist
+(3.2 pF since 1.20).
 
 1.10 Decoder outputs one clock early
 ------------------------------------
@@ -308,6 +309,69 @@ idle current of 10.7 uA was its largest branch. The output devices are now 30 fi
 replica width instead of 32, so each finger still copies its replica, and the macro draws
 24.65 uA at tt. Every whole-circuit operating point converged at the three corners with this
 stage, so the fragility of 1.21 did not come back.
+
+1.31 Level shifters without DVDD
+--------------------------------
+
+With DVDD absent the shifter's input inverter is dead, both pull-downs are off and the latch keeps
+whatever the operating point or the power-up gives it. At tt every PMOS switch closed, VREF drew
+51.8 uA and VOUT sat at 1.07 V. Each shifter now has a hold NMOS that pulls its latch to the open
+state and an enable NMOS in series with the pull-down that could fight it, both driven by the off
+state of pelta_power. The enable device is three times the pull-down's width, so the crossing of
+AVDD 3.6 V with DVDD 1.08 V at slow barely slows (row shifter_crossing).
+
+1.32 VREF switch and the model's agreement
+------------------------------------------
+
+The VREF switch of the off state sits between the pin and RT and adds 107 Ohm to 128 Ohm
+(fast to slow, schematic) to the 122.6 kOhm string. That scales every level by about 0.1 %,
+1 LSB at 1.9 V, which the model would not see if its taps came from the array alone, and the
+agreement row (0.25 LSB) would fail. The
+array bench therefore feeds the array through pelta_power, as the macro does, so the model's taps
+and the trim drift include the switch. Its drift is a gain change, which the trim's end points
+take out.
+
+1.33 Convergence of the gate decoder at clock edges
+---------------------------------------------------
+
+The first runs of the top level stopped with "timestep too small" at a clock edge, each time at a
+decoder output (tap0) that reaches the shifters with nothing but gate capacitance on it. Tighter
+steps, a lower integration order and a free-running clock did not help. The decoder outputs now
+carry an estimated wire load of 20 fF each, as the run to the shifter row would, and the decks of
+the top level use a node tolerance of 10 uV in place of 1 uV, far below the millivolts they
+resolve. With both, every case runs at the three corners.
+
+1.34 Simulation time of the top level
+-------------------------------------
+
+The gate decoder more than doubles the transistor count of the macro. With a free-running 1 MHz
+clock a 3 us transient took 90 s at tt after an operating point of 45 s, so the first modes bench
+(a 46 us power-down case) ran past 10 minutes. The benches of the top level now clock only the
+edges that take and decode each code, the glitch bench steps one code every 1 us, and every
+supply-state case starts from supply ramps, since an operating point with a supply absent failed
+at -40 C and fell back to a transient one.
+
+1.35 IBIAS sink with AVDD absent
+--------------------------------
+
+The operating point with AVDD at 0 V failed at slow because the bench's ideal 2 uA sink pulled the
+IBIAS pin far below AVSS with nothing left to feed it. The chip's sink runs from its own AVDD, so
+the benches now ramp the sink with AVDD and leave it off while AVDD is absent.
+
+1.36 Idle current window
+------------------------
+
+The first idle current of the power-down case read 55 nA at tt, because the window ended at the
+middle of PD's falling edge and took in the start of the wake-up. The window now ends 100 ns
+before the edge and reads the idle current alone.
+
+1.37 First code lost in reset
+-----------------------------
+
+The first glitch bench loaded its first code at a clock edge 0.2 us before RST_N was released, so
+the decoder never took it and the first step started from code 0. The first load now comes at
+the first edge after the release, and each measured step is checked to move about one LSB in its
+own direction.
 
 2. Recorded runs
 ================

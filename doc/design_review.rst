@@ -8,7 +8,10 @@ Pelta design review
 The plan was reviewed against the requirements before design work. Each finding below is a failing
 case worked through by hand from the plan's numbers, and the plan was fixed for each. A second
 review of the plan and the specification added R6 to R8. R9 to R12 come from the review of the
-first whole circuit, which read its netlists and step waveforms and ran single blocks.
+first whole circuit, which read its netlists and step waveforms and ran single blocks. R13 to R18
+come from a review of the macro as built against the way a chip uses it (codes changing during
+readout, supplies in either order, power-down) and of the plan for that work, with short decks
+run on the extracted array.
 
 The table below gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -96,11 +99,11 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Serious
      - Fixed folding sinks of 20 tail units each under a PMOS mirror, so either branch keeps
        about 1 uA with the whole tail on one side. The floating-source replica is removed.
-     - Row step_overshoot (5 mV, every corner) on the whole-circuit step: 0.24 mV at slow.
-       The amplifier step bench prints the least current of each folding cascode, recorded at
-       every corner in the design notes: at least 1.10 uA through the slew and 0.28 uA at the
-       input edges at slow, since the pairs' bodies moved to AVDD (design notes, 1.29). Gain
-       margin is judged again by row loop_gain_margin.
+     - Row step_overshoot (5 mV, every corner) on the whole-circuit step, and row
+       fold_slew_current (0.5 uA, every corner): the amplifier step bench's least current of
+       either folding cascode through a full-scale slew. The current at the input edges is
+       recorded in the design notes (1.29). Gain margin is judged again by row
+       loop_gain_margin.
    * - R10
      - From 27 C, 3.3 V to 85 C, 3.0 V the MSB switches (12 um / 72 um) drift by 70 to
        110 Ohm, which moves neighbouring segments 0.14 to 0.21 LSB against each other in the
@@ -121,15 +124,106 @@ The table below gives each finding with its severity, the fix and the test or ru
      - The model takes the interpolator's unit weights per mismatch sample from a block bench
        of pelta_interp with pelta_buffer.
      - The model bench runs the interpolator with the buffer (benches/weights.sp) at the
-       corner and at the trim condition for every mismatch sample, and its raw gap is printed
-       beside the post-trim figures.
+       corner and at the trim condition for every mismatch sample. Row model_raw_gap holds the
+       model's raw gap with that mismatch to 0.85 LSB at every corner over 10 samples.
    * - R12
      - The top cascodes at ff, 85 C and the bottom mirror at slow sit within 2 mV of saturation,
        and the left floating source carries 3.5 nA at slow.
      - Margin
      - Top mirror cascodes widened, folding nodes held near 0.21 V, and the floating-source
        replica removed with the stage of R9.
-     - The margins bench, recorded at every corner and crossing (design notes, saturation
-       margins): at least 59.2 mV. The output NMOS at VOUT 0.1 V cannot hold 50 mV, since its
-       drain voltage is the output itself. It is printed apart and stands in the pending list as
-       out of reach after analysis and three recorded attempts; the gain row still holds there.
+     - Row sat_margin: the margins bench's least saturation margin over the signal-path
+       devices, 50 mV at every corner and output level. The crossings are recorded in the
+       design notes. The output NMOS at VOUT 0.1 V cannot hold 50 mV, since its drain voltage
+       is the output itself. It is printed apart and stands in the pending list as out of reach
+       after analysis and three recorded attempts; the gain row still holds there.
+   * - R13
+     - A 1-LSB step across an MSB segment moves VOUT 46 mV to 62 mV for about 200 ns, because
+       the whole ISB string must move one MSB pitch through string nodes of up to 30 kOhm. The
+       nearest-level map makes such a step at 259 to 271 of its 1023 steps. Opening the old
+       switches before closing the new ones still gives 55 mV.
+     - Serious
+     - A quiet trim mode whose map changes segment once in each overlap, at the code that keeps
+       the worst error least. The nearest-level map stays the default.
+     - Rows quiet_inl, quiet_dnl and quiet_segment_changes (model, every corner, 10 samples).
+       The glitch bench runs the top level through its gate decoder on 1-LSB steps of the
+       nominal maps: rows glitch_isb_excursion (5 mV) and glitch_isb_area (1 nV s) on
+       in-segment ISB steps, every corner. The segment-boundary steps are reported in the
+       datasheet.
+   * - R14
+     - Without DVDD both pull-downs of every level shifter are off and the latches come up at
+       random. At tt every PMOS switch closed in the operating point, VREF drew 51.8 uA and VOUT
+       sat at 1.07 V.
+     - Serious
+     - An off state, asserted in the AVDD domain by the new pin PD or by DVDD absent
+       (pelta_power). It holds every shifter's latch with the switch open, disconnects VREF
+       above RT, turns off the bias and output stage and pulls VOUT to AVSS.
+     - Supplies bench, AVDD and VREF coming up with DVDD held at 0 V: rows supplies_iref
+       (VREF current at most the working value) and supplies_closed (no switch closed), every
+       corner. The planted fault power_no_dvdd_sense takes DVDD out of the off detector.
+   * - R15
+     - Each segment change kicks the VREF pin through the MSB switches' wells on VREF,
+       0.45 pC to 0.71 pC, 25 mV to 34 mV behind 100 Ohm.
+     - Moderate
+     - Every string switch's n-well sits on VW, fed from the VREF pin through 100 kOhm (rhigh),
+       so a gate edge charges the well and not the pin.
+     - Row glitch_vref (5 mV, every corner) on the segment-boundary steps of the glitch bench.
+       Row trim_drift still holds with the wells on VW.
+   * - R16
+     - No netlist holds the datasheet's pins, and the inverters between the decoder and the
+       shifters live in the benches. Wiring the active-low outputs straight to the core closes
+       segments 1 to 7 at code 0.
+     - Moderate
+     - The decoder's outputs are active high with the core's names. The top level pelta holds
+       the decoder as kit gates, built from the RTL by make, and pelta_core with pelta_power.
+     - The glitch, modes and supplies benches run the top level. The decoder's testbench, reset
+       test and flow rows stay met.
+   * - R17
+     - With AVDD at 0 V and VREF up, every PMOS gate sits near 0 V, so the switches pass the
+       string onto CA, CB and the group nodes, and 33.7 uA flows into AVDD through their
+       junctions.
+     - Serious
+     - Every PMOS that reaches the string, CA, CB or a group node (tap and MSB switches, the
+       interpolator's muxes) has its well on VW. The VREF switch's gate is driven by an
+       inverter on VREF, so it stays open while AVDD is absent.
+     - Supplies bench, VREF and DVDD coming up with AVDD held at 0 V: row supplies_avdd
+       (1 uA into AVDD, every corner).
+   * - R18
+     - Power-down at 100 nA fails while the chip's 2 uA IBIAS sink runs, because the sink draws
+       through the pin's diode from AVDD. Cutting the diode alone drives the pin far below AVSS.
+     - Serious
+     - In the off state the pin is disconnected from its diode and filters and clamped to AVSS,
+       and every bias line is driven to the level that turns its devices off.
+     - Modes bench, PD entry and exit with a code held and the sink running: rows pd_current
+       (AVDD and VREF current, 100 nA at tt, printed at slow and fast) and wake_up (10 us to
+       within 0.5 LSB of the held level, every corner).
+
+2. Findings without a failing row
+=================================
+
+Three further findings of the same review need no circuit change of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 36 25
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - An output stage idling at 5 uA (AVDD near 20 uA) leaves 8.49 dB of gain margin at slow.
+     - Budget
+     - The output stage keeps its 10 uA idle current until the compensation is derived again.
+     - Row loop_gain_margin (10 dB).
+   * - A transfer with one wrong reading (code 1000 read as 1.5 V) or with code bits 0 and 4
+       swapped gave a wrong map (280 LSB at one code, 512 entries) with the same printed
+       figures.
+     - Serious
+     - The trim refuses a transfer that breaks the raw DAC's structure and names the codes.
+     - Unit tests of the trim with cases for each refusal and good transfers with mismatch
+       and noise.
+   * - R9 and R12 leaned on benches that no row ran in CI, and R11's raw gap was printed but
+       judged by no row.
+     - Coverage
+     - Rows on each.
+     - Rows fold_slew_current, sat_margin and model_raw_gap.
