@@ -41,6 +41,7 @@ rlow  low 0 100
 aadc [clk rst load high low low low low low low low low low low] [d_clk d_rst d_load d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_in
 * One threshold, so that no clock edge passes through X (two rising edges in Verilog)
 .model logic_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
+* The outputs come in port order, lsbf first and msb0 last, so drv_N is word bit N
 adecoder [d_clk d_rst d_load d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [drv_29 drv_28 drv_27 drv_26 drv_25 drv_24 drv_23 drv_22 drv_21 drv_20 drv_19 drv_18 drv_17 drv_16 drv_15
 +  drv_14 drv_13 drv_12 drv_11 drv_10 drv_9 drv_8 drv_7 drv_6 drv_5 drv_4 drv_3 drv_2 drv_1 drv_0] decoder

@@ -21,7 +21,7 @@ rbias ibias 0 10meg
 
 * ------------------------------------------------------------ decoder outputs
 * The sources replay the decoder RTL's outputs, code by code, as the sweep
-* steps through node code; kit inverters on DVDD drive the macro as on chip.
+* steps through node code. Kit buffers on DVDD drive the macro inputs.
 vcode code 0 0
 .include $ROOT/build/decode/sweep.sp
 .include $ROOT/benches/drivers.inc

@@ -3,19 +3,25 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// The outputs are declared in control word order, most significant first,
+// because d_cosim bridges a module's ports in declaration order, each vector
+// from its top bit down. Bench bridge node driveN then carries word bit N.
 module pelta_decoder (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        load,
     input  logic [10:0] code,
-    output logic [29:0] ctrl_n
+    output logic        lsbf,
+    output logic [3:0]  lsb,
+    output logic [16:0] tap,
+    output logic [7:0]  msb
 );
 
-    // Control word, active high before the output inversion
-    //   [7:0]   msb_sel  one-hot segment m
-    //   [24:8]  isb_tap  taps i and i+1
-    //   [28:25] lsb_b    group j on CB when k[j] ^ i[0]
-    //   [29]    lsb_fix  fixed unit on CB when i[0]
+    // Control word, active high
+    //   [7:0]   msb   one-hot segment m
+    //   [24:8]  tap   taps i and i+1
+    //   [28:25] lsb   group j on CB when k[j] ^ i[0]
+    //   [29]    lsbf  fixed unit on CB when i[0]
     function automatic logic [29:0] decode(input logic [10:0] raw);
         logic [2:0]  m;
         logic [3:0]  i;
@@ -40,12 +46,12 @@ module pelta_decoder (
             code_q <= code;
     end
 
-    // Registered decode; the outputs drive inverting buffers, so they are held low when active
+    // Registered decode
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            ctrl_n <= ~decode(11'd0);
+            {lsbf, lsb, tap, msb} <= decode(11'd0);
         else
-            ctrl_n <= ~decode(code_q);
+            {lsbf, lsb, tap, msb} <= decode(code_q);
     end
 
 endmodule

@@ -34,7 +34,7 @@ violation type: Metal Spacing
 
 SPACING = """\
   violation type: Metal2.Spacing
-    srcs: net:ctrl_n[3] obs:PDN
+    srcs: net:tap[3] obs:PDN
     bbox = ( 51.2, 30.0 ) - ( 51.4, 30.2 ) on Layer Metal2
 """
 
@@ -121,7 +121,7 @@ def test_repeated_section_raises():
 
 
 def test_unconstrained_endpoint_raises():
-    problem = "Warning: There are 30 unconstrained endpoints.\n  ctrl_n[0]"
+    problem = "Warning: There are 30 unconstrained endpoints.\n  msb[0]"
     with pytest.raises(ReportError, match="unconstrained"):
         corner_timing(timing(constraints=problem))
 

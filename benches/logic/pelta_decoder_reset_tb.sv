@@ -5,7 +5,7 @@
 
 module pelta_decoder_reset_tb;
 
-    import pelta_decoder_ref::expected_ctrl_n;
+    import pelta_decoder_ref::expected_word;
 
     localparam int HALF_CYCLE = 500;
     localparam int MAX_EDGES  = 64;
@@ -15,14 +15,20 @@ module pelta_decoder_reset_tb;
     logic        rst_n = 1'b1;
     logic        load  = 1'bx;
     logic [10:0] code  = 'x;
-    logic [29:0] ctrl_n;
+    logic        lsbf;
+    logic [3:0]  lsb;
+    logic [16:0] tap;
+    logic [7:0]  msb;
+    logic [29:0] word;
 
     int checks          = 0;
     int unknown_outputs = 0;
     int failures        = 0;
     int edges           = 0;
 
-    pelta_decoder dut (.clk, .rst_n, .load, .code, .ctrl_n);
+    pelta_decoder dut (.clk, .rst_n, .load, .code, .lsbf, .lsb, .tap, .msb);
+
+    assign word = {lsbf, lsb, tap, msb};
 
     always #HALF_CYCLE clk = ~clk;
 
@@ -36,18 +42,18 @@ module pelta_decoder_reset_tb;
     task automatic check(input string what, input logic [10:0] expected_code);
         logic [29:0] expected;
         int          unknown;
-        expected = expected_ctrl_n(expected_code);
+        expected = expected_word(expected_code);
         unknown  = 0;
         for (int index = 0; index < 30; index++)
-            if (ctrl_n[index] !== 1'b0 && ctrl_n[index] !== 1'b1)
+            if (word[index] !== 1'b0 && word[index] !== 1'b1)
                 unknown++;
         checks++;
         unknown_outputs += unknown;
         if (unknown > 0)
-            $display("unknown: %s: %0d output bits unknown, ctrl_n %b", what, unknown, ctrl_n);
-        else if (ctrl_n !== expected) begin
+            $display("unknown: %s: %0d output bits unknown, word %b", what, unknown, word);
+        else if (word !== expected) begin
             failures++;
-            $display("mismatch: %s: ctrl_n %b, expected %b", what, ctrl_n, expected);
+            $display("mismatch: %s: word %b, expected %b", what, word, expected);
         end
     endtask
 

@@ -5,7 +5,7 @@
 
 module pelta_decoder_tb;
 
-    import pelta_decoder_ref::expected_ctrl_n;
+    import pelta_decoder_ref::expected_word;
 
     localparam int CODES      = 2048;
     localparam int HALF_CYCLE = 500;
@@ -17,14 +17,20 @@ module pelta_decoder_tb;
     logic        rst_n = 1'b0;
     logic        load  = 1'b0;
     logic [10:0] code  = '0;
-    logic [29:0] ctrl_n;
+    logic        lsbf;
+    logic [3:0]  lsb;
+    logic [16:0] tap;
+    logic [7:0]  msb;
+    logic [29:0] word;
 
     int codes_done = 0;
     int checks     = 0;
     int failures   = 0;
     int edges      = 0;
 
-    pelta_decoder dut (.clk, .rst_n, .load, .code, .ctrl_n);
+    pelta_decoder dut (.clk, .rst_n, .load, .code, .lsbf, .lsb, .tap, .msb);
+
+    assign word = {lsbf, lsb, tap, msb};
 
     always #HALF_CYCLE clk = ~clk;
 
@@ -49,12 +55,12 @@ module pelta_decoder_tb;
     // Outputs against the reference; an unknown bit never matches
     task automatic check(input string what, input logic [10:0] expected_code);
         logic [29:0] expected;
-        expected = expected_ctrl_n(expected_code);
+        expected = expected_word(expected_code);
         checks++;
-        if (ctrl_n !== expected) begin
+        if (word !== expected) begin
             failures++;
             if (failures <= 20)
-                $display("mismatch: %s, code %0d: ctrl_n %b, expected %b", what, expected_code, ctrl_n, expected);
+                $display("mismatch: %s, code %0d: word %b, expected %b", what, expected_code, word, expected);
         end
     endtask
 

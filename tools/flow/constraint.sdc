@@ -16,8 +16,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- drive and load
-# Each output drives a kit inverter ahead of its level shifter, about 10 fF
-# with the wire.
+# Each output drives the input of its level shifter (a kit-size inverter and
+# one HV gate), about 10 fF with the wire.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
