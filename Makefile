@@ -19,7 +19,8 @@ $(BUILD)/.requirements: requirements.txt
 
 # ------------------------------------------------------------ decoder RTL
 # The d_cosim image holds the decoder alone, so its ports are the cosim vectors.
-decoder: $(BUILD)/decoder.vvp $(BUILD)/decode/table.txt $(BUILD)/decode/sweep.sp
+decoder: $(BUILD)/decoder.vvp $(BUILD)/decode/table.txt $(BUILD)/decode/sweep.sp $(BUILD)/decode/words.sp \
+	$(BUILD)/gates/pelta_decoder.spice
 
 $(BUILD)/decoder.vvp: rtl/pelta_decoder.sv
 	@mkdir -p $(@D)
@@ -35,6 +36,31 @@ $(BUILD)/decode/table.txt: $(BUILD)/decode/dump.vvp
 
 $(BUILD)/decode/sweep.sp: $(BUILD)/decode/table.txt pelta/decode.py
 	$(PYTHON) -m pelta.decode $< $@
+
+$(BUILD)/decode/words.sp: $(BUILD)/decode/table.txt pelta/decode.py
+	$(PYTHON) -m pelta.decode --words $< $@
+
+# Gate netlist on the kit's cells at the typical corner, as a SPICE subcircuit
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_LIB   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+SYNTH     := read_liberty -lib $(KIT_LIB); \
+             read_slang rtl/pelta_decoder.sv --top pelta_decoder; \
+             synth -top pelta_decoder -flatten; \
+             dfflibmap -liberty $(KIT_LIB); \
+             abc -liberty $(KIT_LIB); \
+             hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+             opt_clean -purge; \
+             check -assert -mapped; \
+             stat -liberty $(KIT_LIB)
+
+$(BUILD)/gates/pelta_decoder.json: rtl/pelta_decoder.sv
+	@mkdir -p $(@D)
+	@rm -f $@
+	yosys -q -l $(@D)/yosys.log -p "$(SYNTH); write_json $@" || { tail -20 $(@D)/yosys.log; exit 1; }
+
+$(BUILD)/gates/pelta_decoder.spice: $(BUILD)/gates/pelta_decoder.json pelta/gates.py
+	$(PYTHON) -m pelta.gates $< $(KIT_SPICE) $@ --top pelta_decoder --ports clk rst_n load code msb tap lsb lsbf
 
 # ------------------------------------------------------------ drawn array
 # Magic reports an unknown layer or a failed command in its log only, so the
