@@ -9,6 +9,7 @@ each corner.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import glitch, settling, stimulus, topbench, trim
@@ -31,7 +32,8 @@ BOUNDARY = 3
 PERIOD = 0.25e-6
 FIRST_EDGE = 3
 CODE_EDGES = 4
-FIRST_EDGES = 20
+FIRST_EDGES = 12
+PARTS = 3
 SETTLED = 0.3e-6
 
 
@@ -113,14 +115,10 @@ def checked_step(label, direction, before, after):
         raise ValueError(f"step {label} {direction} moved {moved:+.3f} LSB")
 
 
-def main():
-    environment = os.environ
-    folder = Path(environment["SIGNOFF_DIR"])
-    dvdd = float(environment["SIGNOFF_DVDD"])
-    nearest, quiet = trim.choose_map(NOMINAL), trim.choose_quiet_map(NOMINAL)
-    print(f"nearest_boundary_codes = {segment_changes(nearest)}\nquiet_boundary_codes = {segment_changes(quiet)}")
-
-    pairs = plan(nearest, quiet)
+def run_part(folder, environment, dvdd, pairs):
+    """Runs the steps of PAIRS in a transient of its own in FOLDER and gives
+    (label, direction, boundary, peak, area, VREF peak) of each step."""
+    folder.mkdir(exist_ok=True)
     schedule, steps = loads(pairs)
     stop = stimulus.edge_time(schedule[-1][0] + 1 + CODE_EDGES, PERIOD)
     body = ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vref vrefsrc 0 2.5", "ibias ibias 0 2u", "vpd pd 0 0",
@@ -133,10 +131,32 @@ def main():
     updates = settling.update_edges(time, clock, load, dvdd / 2)
     if len(updates) != len(schedule):
         raise ValueError(f"{len(updates)} output updates seen for {len(schedule)} loads")
-    worst = {True: [0.0, 0.0, 0.0], False: [0.0, 0.0, 0.0]}
+    results = []
     for label, direction, index, boundary in steps:
         before, after, peak, area, kick = measure(time, vout, vref, updates, index, stop)
         checked_step(label, direction, before, after)
+        results.append((label, direction, boundary, peak, area, kick))
+    return results
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    dvdd = float(environment["SIGNOFF_DVDD"])
+    nearest, quiet = trim.choose_map(NOMINAL), trim.choose_quiet_map(NOMINAL)
+    print(f"nearest_boundary_codes = {segment_changes(nearest)}\nquiet_boundary_codes = {segment_changes(quiet)}")
+
+    # The pairs run as PARTS transients at once, one thread each, each in a
+    # folder of its own, since one transient of them all takes too long.
+    pairs = plan(nearest, quiet)
+    parts = [pairs[start::PARTS] for start in range(PARTS)]
+    with ThreadPoolExecutor(len(parts)) as pool:
+        jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part)
+                for number, part in enumerate(parts)]
+        results = [step for job in jobs for step in job.result()]
+
+    worst = {True: [0.0, 0.0, 0.0], False: [0.0, 0.0, 0.0]}
+    for label, direction, boundary, peak, area, kick in results:
         print(f"{label}_{direction}_mv = {peak * 1e3:.4f}\n{label}_{direction}_nvs = {area * 1e9:.5f}")
         print(f"{label}_{direction}_vref_mv = {kick * 1e3:.4f}")
         worst[boundary] = [max(old, new) for old, new in zip(worst[boundary], (peak * 1e3, area * 1e9, kick * 1e3))]

@@ -6,7 +6,7 @@
 Every input is a DVDD-level source with real edges behind a source
 resistance, sampled by an adc_bridge into the decoder RTL that Icarus runs
 through d_cosim. The decoder's outputs leave through dac_bridges with real
-edges into the kit inverters of benches/drivers.inc.
+edges into the kit buffers of benches/drivers.inc.
 """
 
 from .decode import WIDTH
