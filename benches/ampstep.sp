@@ -1,3 +1,5 @@
+* Pelta buffer step bench
+* ---------------------------------------------------------------------------
 * ampstep.sp  Buffer full-scale step settling in unity feedback
 * ---------------------------------------------------------------------------
 

@@ -1,3 +1,5 @@
+* Pelta buffer loop bench
+* ---------------------------------------------------------------------------
 * loop.sp  Buffer loop gain and phase margin in unity feedback
 * ---------------------------------------------------------------------------
 

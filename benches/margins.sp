@@ -1,3 +1,5 @@
+* Pelta saturation margin bench
+* ---------------------------------------------------------------------------
 * margins.sp  Saturation margin of every amplifier device
 * ---------------------------------------------------------------------------
 

@@ -57,6 +57,9 @@ vdrive29 drive29 0 0
 
 * No KLU: it breaks .noise
 .option method=gear reltol=1e-4
+* Starting guesses for the off detector and the VREF switch: without them
+* the first operating point can fail its gmin and source stepping.
+.nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5
 
 .control
 set filetype=ascii

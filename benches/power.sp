@@ -1,9 +1,17 @@
+* Pelta supply current bench
 * ---------------------------------------------------------------------------
 * power.sp  AVDD and VREF current of the whole macro
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/pelta_core.spice
 .include $ROOT/benches/drivers.inc
 .option method=gear reltol=1e-4 klu
+* The decoder's outputs are all low before reset, so every switch is open and
+* the strings float in the first operating point; 1 TOhm to ground at every
+* node lets it converge and takes picoamperes.
+.option rshunt=1e12
+* Starting guesses for the off detector and the VREF switch: without them
+* the first operating point can fail its gmin and source stepping.
+.nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5
 
 * ------------------------------------------------------------ macro
 xcore vref ibias vout 0

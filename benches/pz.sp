@@ -1,3 +1,5 @@
+* Pelta buffer pole and zero bench
+* ---------------------------------------------------------------------------
 * pz.sp  Buffer compensation zero and folding-node pole
 * ---------------------------------------------------------------------------
 

@@ -1,4 +1,4 @@
-Level shifter delay and output rails
+* Pelta level shifter bench
 * ---------------------------------------------------------------------------
 * shifter.sp  Level shifter delay and output rails
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+* Pelta raw transfer bench
 * ---------------------------------------------------------------------------
 * transfer.sp  Whole-circuit raw transfer over all 2048 codes
 * ---------------------------------------------------------------------------
@@ -29,6 +30,9 @@ vcode code 0 0
 * 0.2 LSB off at -40 C, which reads as a false gap. KLU, because the
 * extracted array's coupling capacitors make the sparse solver slow.
 .option method=gear reltol=1e-6 klu
+* Starting guesses for the off detector and the VREF switch: without them
+* the first operating point can fail its gmin and source stepping.
+.nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5
 
 .control
 option numdgt=10

@@ -481,8 +481,174 @@ The flicker noise of the buffer's folding current sources dominates. The array's
 20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).
 
 
-8. Decoder
-==========
+8. Power-down and supply states
+===============================
+
+The off state is asserted in the AVDD domain by pelta_power when PD is high or DVDD is absent. A
+wide HV NMOS whose gate is DVDD pulls a sense node low against a pull-up of well under 1 uA, so
+the off state ends once DVDD passes about 0.6 V (tt), and PD high both forces the node high and
+opens the sense path, which then carries no current. In the off state every level shifter holds
+its switch open, the VREF switch above RT opens so the string carries no current, every bias
+line is driven to the level that turns its devices off, the IBIAS pin leaves its diode and is
+clamped to AVSS (the chip's sink then draws from AVSS), and the output stage is off with VOUT
+pulled to AVSS. The gate of the VREF switch is driven by an inverter on VREF, so the switch stays
+open while AVDD is absent. The group muxes of the interpolator keep one side closed, but CA and
+CB are then open from the string.
+
+The decoder keeps its code through PD while DVDD stays up, and the output returns to the held
+code's level when PD falls. The decoder has no power-on reset, so RST_N must be held low until
+DVDD is up. The supplies may come up and go down in any order, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 60
+
+   * - AVDD
+     - DVDD
+     - VREF
+     - PD
+     - State
+   * - up
+     - up
+     - up
+     - low
+     - working: VOUT at the code's level, VREF and AVDD currents of section 6
+   * - up
+     - up
+     - up
+     - high
+     - off: VOUT at AVSS, every switch open, AVDD and VREF draw leakage alone
+   * - up
+     - absent
+     - up
+     - any
+     - off, as with PD high
+   * - absent
+     - up or absent
+     - up or absent
+     - low
+     - unpowered: VOUT at AVSS, every switch open, no current into AVDD or from VREF beyond
+       leakage
+
+The figures below come from the modes and supplies benches of ``signoff run
+signoff/pelta.toml``, which run the top level pelta with its gate decoder and the extracted array
+at each corner without mismatch. The power-down case loads raw code 1994 (about 1.9 V), whose
+output has the longest slew from AVSS, sets PD high for 7 us with the IBIAS sink running and
+reads the idle currents over its last 3.9 us. The supply cases ramp the supplies up from AVSS in
+1 us, AVDD with VREF first and DVDD 5 us later, or DVDD with VREF while AVDD stays at 0 V. The
+clock ran only at the edges that take and decode a code, 1 us apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - AVDD and VREF current with PD high (pd_current)
+     - 100 nA max at tt
+     - @@modes.pd_current_na.tt@@ nA
+     - @@modes.pd_current_na.slow@@ nA
+     - @@modes.pd_current_na.fast@@ nA
+     - extracted
+   * - Wake-up from PD low to within 0.5 LSB of the held level (wake_up)
+     - 10 us max
+     - @@modes.wake_us.tt@@ us
+     - @@modes.wake_us.slow@@ us
+     - @@modes.wake_us.fast@@ us
+     - extracted
+   * - VREF current with DVDD absent, against its working value (supplies_iref)
+     - 1 max
+     - @@supplies.dvdd_off_iref_ratio.tt@@
+     - @@supplies.dvdd_off_iref_ratio.slow@@
+     - @@supplies.dvdd_off_iref_ratio.fast@@
+     - extracted
+   * - String switches closed with DVDD absent (supplies_closed)
+     - 0
+     - @@supplies.dvdd_off_closed.tt@@
+     - @@supplies.dvdd_off_closed.slow@@
+     - @@supplies.dvdd_off_closed.fast@@
+     - extracted
+   * - Current into AVDD with AVDD at 0 V and VREF up (supplies_avdd)
+     - 1 uA max
+     - @@supplies.avdd_off_ua.tt@@ uA
+     - @@supplies.avdd_off_ua.slow@@ uA
+     - @@supplies.avdd_off_ua.fast@@ uA
+     - extracted
+
+The wake-up is set by the bias lines, which the IBIAS sink's 2 uA must pull down from AVDD
+before the amplifier's tails conduct, and by the slew of the output from AVSS.
+
+9. Code changes during readout
+==============================
+
+A step between adjacent 10-bit codes that stays inside an MSB segment moves one conductor by two
+ISB taps at most and regroups the interpolator's units, which barely disturbs the output. A step
+that changes segment moves the whole ISB string by one MSB pitch (236 mV) through MSB string
+nodes of up to 30 kOhm, and the output follows for about 200 ns. The nearest-level map makes such
+a step at @@model.segment_changes@@ of its 1023 steps (model bench), and the quiet map of section
+5 at 7. The switch wells on VW keep the gate edges of a segment change off the VREF pin.
+
+The glitch bench runs the top level with its gate decoder and the extracted array through 1-LSB
+steps of the two maps of the nominal transfer, both ways: two steps inside segment 4 that change
+the ISB code (even to odd and odd to even), the quiet map's step from segment 3 to 4, and the
+nearest-level map's steps from segment 3 to 4 of the other kinds, named by the parity of the ISB
+code on either side. The middle of the string has the highest node resistance. The clock ran at
+4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
+excursion is the largest distance of VOUT outside the band between its settled levels before
+and after the step, and the glitch area is that distance integrated over the step. The figures
+come from ``signoff run signoff/pelta.toml`` (bench glitch), without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Excursion at VOUT, steps that change the ISB code (glitch_isb_excursion)
+     - 5 mV max
+     - @@glitch.isb_excursion_mv.tt@@ mV
+     - @@glitch.isb_excursion_mv.slow@@ mV
+     - @@glitch.isb_excursion_mv.fast@@ mV
+     - extracted
+   * - Glitch area at VOUT, same steps (glitch_isb_area)
+     - 1 nV s max
+     - @@glitch.isb_area_nvs.tt@@ nV s
+     - @@glitch.isb_area_nvs.slow@@ nV s
+     - @@glitch.isb_area_nvs.fast@@ nV s
+     - extracted
+   * - Excursion at VOUT, steps across a segment
+     - reported
+     - @@glitch.boundary_excursion_mv.tt@@ mV
+     - @@glitch.boundary_excursion_mv.slow@@ mV
+     - @@glitch.boundary_excursion_mv.fast@@ mV
+     - extracted
+   * - Glitch area at VOUT, steps across a segment
+     - reported
+     - @@glitch.boundary_area_nvs.tt@@ nV s
+     - @@glitch.boundary_area_nvs.slow@@ nV s
+     - @@glitch.boundary_area_nvs.fast@@ nV s
+     - extracted
+   * - VREF pin excursion behind 100 Ohm, steps across a segment (glitch_vref)
+     - 5 mV max
+     - @@glitch.vref_mv.tt@@ mV
+     - @@glitch.vref_mv.slow@@ mV
+     - @@glitch.vref_mv.fast@@ mV
+     - extracted
+
+Where codes change while a sensor reads out, the quiet map is recommended: its 7 segment changes
+are the only steps with the larger glitch, and its INL and DNL (rows quiet_inl and quiet_dnl,
+section 7) stay within the specification's limits.
+
+10. Decoder
+===========
 
 The decoder is checked in Icarus by a self-checking testbench, which loads every one of the 2048
 raw codes and compares the outputs with a reference written from the control word of section 4,
@@ -522,8 +688,8 @@ below come from ``signoff run signoff/pelta.toml`` (benches logic and flow).
 The routed decoder is 107.4 um square with 41 registers.
 
 
-9. Curves
-=========
+11. Curves
+==========
 
 The curves below are drawn by tools/datasheet.py from the runs of ``make datasheet`` and
 ``make model-sweep``. Figure 1 is the raw transfer of the whole macro at tt with the extracted

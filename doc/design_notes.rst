@@ -130,8 +130,9 @@ node, and measure 40 um / 120 um. The worst drift was 0.041 LSB at fast with AVD
 extracted, in CI). The extracted junctions are smaller than the schematic's estimate, so the
 schematic of the same switches still reads 0.039 LSB at fast with AVDD 3.6 V where the extracted
 array reads 0.016 LSB.
-The tap switches carry no DC current and keep their wells on AVDD; moving them to VREF changed
-the drift by 0.001 LSB.
+The tap switches carry no DC current, and moving their wells to VREF changed the drift by
+0.001 LSB. Since the off state was added, every switch well sits on VW, which the VREF pin feeds
+through 100 kOhm (1.31 and design review R15, R17).
 
 1.14 Wire loads in the drawn block's schematic
 ----------------------------------------------
@@ -152,8 +153,8 @@ build prints every group's centroid at 0.000 um from the array centre.
 --------------------------------
 
 After the MSB switch wells moved to VREF, LVS found 16 PMOS bodies on AVDD that the schematic put
-on VREF. The MSB PMOS now sit in an n-well of their own, 3.2 um from the tap switches' well,
-strapped to VREF.
+on VREF. The MSB PMOS then got an n-well of their own, 3.2 um from the tap switches' well,
+strapped to VREF. Both wells now carry VW, joined by a metal 1 link along their common strap.
 
 1.17 Simulation time of the extracted array
 -------------------------------------------
@@ -376,7 +377,12 @@ own direction.
 2. Recorded runs
 ================
 
-These runs are kept outside CI. The figures below are from the schematic.
+These runs are kept outside CI. The figures below are from the schematic. Except where a section
+says otherwise, they were made before the off state of 1.31 was added and have not been
+repeated since. The off state adds devices that are off in normal operation, an enable NMOS in
+series with one pull-down of each level shifter, and the VREF switch above RT, so the crossing
+figures may differ from the current design's. The rows that CI runs at the three corners hold
+the current design.
 
 2.1 Pole and zero of the buffer loop
 ------------------------------------

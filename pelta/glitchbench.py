@@ -33,7 +33,6 @@ PERIOD = 0.25e-6
 FIRST_EDGE = 3
 CODE_EDGES = 4
 FIRST_EDGES = 12
-PARTS = 3
 SETTLED = 0.3e-6
 
 
@@ -68,12 +67,12 @@ def boundary_steps(code_map, boundary=BOUNDARY):
     return found
 
 
-def plan(nearest, quiet):
+def plan(nearest, quiet, every_kind=True):
     """(label, raw low, raw high, boundary) of each step pair to run.
 
     The quiet map's in-segment ISB steps and its change at BOUNDARY come
-    first, then the nearest-level map's boundary steps of the kinds the
-    quiet map does not show.
+    first, then, with EVERY_KIND, the nearest-level map's boundary steps of
+    the kinds the quiet map does not show.
     """
     pairs = [(f"isb_{name}", low, high, False) for name, (_, low, high) in sorted(isb_steps(quiet).items())]
     quiet_change = boundary_steps(quiet)
@@ -82,7 +81,7 @@ def plan(nearest, quiet):
     (quiet_kind, (_, low, high)), = quiet_change.items()
     pairs.append((f"quiet_{quiet_kind}", low, high, True))
     for name, (_, low, high) in sorted(boundary_steps(nearest).items()):
-        if name != quiet_kind:
+        if every_kind and name != quiet_kind:
             pairs.append((f"nearest_{name}", low, high, True))
     return pairs
 
@@ -146,10 +145,14 @@ def main():
     nearest, quiet = trim.choose_map(NOMINAL), trim.choose_quiet_map(NOMINAL)
     print(f"nearest_boundary_codes = {segment_changes(nearest)}\nquiet_boundary_codes = {segment_changes(quiet)}")
 
-    # The pairs run as PARTS transients at once, one thread each, each in a
-    # folder of its own, since one transient of them all takes too long.
-    pairs = plan(nearest, quiet)
-    parts = [pairs[start::PARTS] for start in range(PARTS)]
+    # Every kind of boundary step runs at the typical corner, where the
+    # boundary figures are reported, in two transients at once, one thread
+    # each and each in a folder of its own. The other corners run the steps
+    # that rows judge: the ISB steps and the quiet map's boundary step.
+    typical = environment["SIGNOFF_CORNER"] == "tt"
+    pairs = plan(nearest, quiet, every_kind=typical)
+    count = 2 if typical else 1
+    parts = [pairs[start::count] for start in range(count)]
     with ThreadPoolExecutor(len(parts)) as pool:
         jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part)
                 for number, part in enumerate(parts)]

@@ -25,8 +25,8 @@ HELD = 1994
 # that take and decode the code. Every case starts from supply ramps, since
 # an operating point of the whole macro costs minutes of gmin stepping at
 # -40 C.
-PD_HIGH, PD_LOW, PD_STOP = 9e-6, 16e-6, 28e-6
-IDLE = (12e-6, 15.9e-6)
+PD_HIGH, PD_LOW, PD_STOP = 9e-6, 13e-6, 25e-6
+IDLE = (11e-6, 12.9e-6)
 HELD_WINDOW = 1e-6
 
 # Supply-state cases: the supplies ramp up over topbench.RAMP, and the off

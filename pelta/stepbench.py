@@ -42,6 +42,20 @@ rbias ibias 0 10meg
 """
 
 
+# The decoder's outputs are all low before reset, so every switch is open and
+# the strings float in the first operating point; 1 TOhm to ground at every
+# node lets it converge and takes picoamperes.
+FLOATING = ".option rshunt=1e12"
+
+
+def nodesets(prefix="xcore"):
+    """Starting guesses for the off detector and the VREF switch of the macro
+    instance PREFIX: without them the first operating point can fail its gmin
+    and source stepping. Supplies at AVSS at the start take none."""
+    return (f".nodeset v({prefix}.on)={{vdd}} v({prefix}.off)=0 v({prefix}.xpower.sense)=0"
+            f" v({prefix}.xpower.vgate)=0 v({prefix}.xpower.pdb)={{vdd}} v({prefix}.vs)=2.49 v({prefix}.vw)=2.5")
+
+
 def deck(title, body, environment):
     """A whole deck: the corner's models, the blocks, the level and the drivers."""
     kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -75,7 +89,7 @@ def run(folder, name, text):
 def operating_levels(folder, environment, table, codes):
     """VOUT at the operating point of each code, from one DC sweep."""
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
-    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", *decode.sweep_sources(table, codes), ".control",
+    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, codes), ".control",
             f"dc vcode 0 {len(codes) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
     run(folder, "levels", deck("* operating points of the step codes", body, environment))
     sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
@@ -84,9 +98,9 @@ def operating_levels(folder, environment, table, codes):
     return dict(zip(codes, levels))
 
 
-def transient(folder, environment, name, loads, stop, supply):
+def transient(folder, environment, name, loads, stop, supply, guesses=()):
     dvdd = float(environment["SIGNOFF_DVDD"])
-    body = [supply, *stimulus.sources(loads, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
+    body = [supply, *guesses, *stimulus.sources(loads, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
             f"tran 10n {stop:g} 0 20n", f"wrdata {name}.dat v(vout) v(clk) v(load) v(avdd)", ".endc"]
     run(folder, name, deck(f"* {name} of the whole macro", body, environment))
     return read_wrdata(folder / f"{name}.dat", 4)
@@ -146,7 +160,7 @@ def main():
 
     # Full-scale step up and down
     loads = [(START_EDGE, low), (RISE_EDGE, high), (FALL_EDGE, low)]
-    time, (vout, clock, load, _) = transient(folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}")
+    time, (vout, clock, load, _) = transient(folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}", [nodesets(), FLOATING])
     expected = [("rise", levels[low], levels[high]), ("fall", levels[high], levels[low])]
     figures, worst = step_figures(time, vout, clock, load, dvdd / 2, expected, STEP_STOP)
     for name, step, window, settle, _, past in figures:

@@ -41,10 +41,12 @@ def deck(title, body, environment):
         f".include {GATES}",
         f".include {ROOT / 'spice/pelta_core.spice'}",
         f".include {ROOT / 'spice/pelta.spice'}",
-        # With the default 1 uV node tolerance Newton stalls in the kit's cells
-        # at some clock edges ("timestep too small"); 10 uV is far below the mV
-        # the benches resolve.
-        ".option method=gear reltol=1e-4 klu vntol=1e-5",
+        # With the default tolerances Newton stalls in the kit's flip-flops at
+        # some clock edges ("timestep too small"). A node tolerance of 10 uV,
+        # a current tolerance of 100 pA and a tighter charge tolerance let it
+        # through; they lie far below the millivolts and nanoamperes the
+        # benches resolve.
+        ".option method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-16",
         MACRO,
         *body,
         ".end",
