@@ -56,22 +56,28 @@ def nodesets(prefix="xcore"):
             f" v({prefix}.xpower.vgate)=0 v({prefix}.xpower.pdb)={{vdd}} v({prefix}.vs)=2.49 v({prefix}.vw)=2.5")
 
 
-def deck(title, body, environment):
-    """A whole deck: the corner's models, the blocks, the level and the drivers."""
+def whole_deck(title, includes, options, macro, body, environment):
+    """A deck of the whole macro: the corner's models and blocks, the kit's
+    cells, INCLUDES, the OPTIONS line, the MACRO with its loads and BODY."""
     kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return "\n".join([
         title,
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
         f".include {kit_cells}",
-        f".include {ROOT / 'spice/pelta_core.spice'}",
-        f".include {ROOT / 'benches/drivers.inc'}",
-        ".option method=gear reltol=1e-4 klu",
-        MACRO,
+        *(f".include {path}" for path in includes),
+        *options,
+        macro,
         *body,
         ".end",
         "",
     ])
+
+
+def deck(title, body, environment):
+    """A whole deck: the corner's models, the blocks, the level and the drivers."""
+    includes = [ROOT / "spice/pelta_core.spice", ROOT / "benches/drivers.inc"]
+    return whole_deck(title, includes, [".option method=gear reltol=1e-4 klu"], MACRO, body, environment)
 
 
 def run(folder, name, text):

@@ -6,10 +6,7 @@ built from the kit's standard cells by make, so the decoder's own edges and
 its state without DVDD are simulated.
 """
 
-import os
-from pathlib import Path
-
-from .stepbench import ROOT
+from .stepbench import ROOT, whole_deck
 
 GATES = ROOT / "build/gates/pelta_decoder.spice"
 
@@ -32,26 +29,14 @@ def deck(title, body, environment):
     gate decoder, the two levels and the macro with its loads."""
     if not GATES.is_file():
         raise RuntimeError(f"{GATES} is missing: run make first")
-    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return "\n".join([
-        title,
-        f".include {environment['SIGNOFF_HEADER']}",
-        f".include {environment['SIGNOFF_NETLIST']}",
-        f".include {kit_cells}",
-        f".include {GATES}",
-        f".include {ROOT / 'spice/pelta_core.spice'}",
-        f".include {ROOT / 'spice/pelta.spice'}",
-        # With the default tolerances Newton stalls in the kit's flip-flops at
-        # some clock edges ("timestep too small"). A node tolerance of 10 uV,
-        # a current tolerance of 100 pA and a tighter charge tolerance let it
-        # through; they lie far below the millivolts and nanoamperes the
-        # benches resolve.
-        ".option method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-16",
-        MACRO,
-        *body,
-        ".end",
-        "",
-    ])
+    includes = [GATES, ROOT / "spice/pelta_core.spice", ROOT / "spice/pelta.spice"]
+    # With the default tolerances Newton stalls in the kit's flip-flops at
+    # some clock edges ("timestep too small"). A node tolerance of 10 uV, a
+    # current tolerance of 100 pA and a tighter charge tolerance let it
+    # through; they lie far below the millivolts and nanoamperes the benches
+    # resolve.
+    options = [".option method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-16"]
+    return whole_deck(title, includes, options, MACRO, body, environment)
 
 
 # Supply ramp from AVSS, so that a case with a supply absent starts from an
