@@ -533,8 +533,9 @@ DVDD is up. The supplies may come up and go down in any order, as the table belo
 The figures below come from the modes and supplies benches of ``signoff run
 signoff/pelta.toml``, which run the top level pelta with its gate decoder and the extracted array
 at each corner without mismatch. The power-down case loads raw code 1994 (about 1.9 V), whose
-output has the longest slew from AVSS, sets PD high for 7 us with the IBIAS sink running and
-reads the idle currents over its last 3.9 us. The supply cases ramp the supplies up from AVSS in
+output has the longest slew from AVSS, sets PD high for 4 us with the IBIAS sink running and
+reads the idle currents over its last 1.9 us, which still fall slowly as the bias lines settle
+at AVDD. The supply cases ramp the supplies up from AVSS in
 1 us, AVDD with VREF first and DVDD 5 us later, or DVDD with VREF while AVDD stays at 0 V. The
 clock ran only at the edges that take and decode a code, 1 us apart.
 
@@ -594,9 +595,10 @@ a step at @@model.segment_changes@@ of its 1023 steps (model bench), and the qui
 
 The glitch bench runs the top level with its gate decoder and the extracted array through 1-LSB
 steps of the two maps of the nominal transfer, both ways: two steps inside segment 4 that change
-the ISB code (even to odd and odd to even), the quiet map's step from segment 3 to 4, and the
-nearest-level map's steps from segment 3 to 4 of the other kinds, named by the parity of the ISB
-code on either side. The middle of the string has the highest node resistance. The clock ran at
+the ISB code (even to odd and odd to even) and the quiet map's step from segment 3 to 4 at every
+corner, and at tt also the nearest-level map's steps from segment 3 to 4 of the other kinds,
+named by the parity of the ISB code on either side. The middle of the string has the highest
+node resistance. The clock ran at
 4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
 excursion is the largest distance of VOUT outside the band between its settled levels before
 and after the step, and the glitch area is that distance integrated over the step. The figures

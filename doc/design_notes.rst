@@ -332,25 +332,30 @@ array bench therefore feeds the array through pelta_power, as the macro does, so
 and the trim drift include the switch. Its drift is a gain change, which the trim's end points
 take out.
 
-1.33 Convergence of the gate decoder at clock edges
----------------------------------------------------
+1.33 Convergence of the top level
+---------------------------------
 
-The first runs of the top level stopped with "timestep too small" at a clock edge, each time at a
-decoder output (tap0) that reaches the shifters with nothing but gate capacitance on it. Tighter
-steps, a lower integration order and a free-running clock did not help. The decoder outputs now
-carry an estimated wire load of 20 fF each, as the run to the shifter row would, and the decks of
-the top level use a node tolerance of 10 uV in place of 1 uV, far below the millivolts they
-resolve. With both, every case runs at the three corners.
+The first runs of the top level stopped with "timestep too small" at clock edges inside the
+decoder's flip-flops, and where a level shifter released by the off state with DVDD still low
+regenerated (node tap0, the shifter's input). Tighter steps, a lower integration order, the
+trapezoidal method and a free-running clock did not help. Three changes did. The decoder outputs
+carry an estimated wire load of 20 fF each, as the run to the shifter row would. The shifter's
+latch, enable and input nodes carry estimated wire loads of 1 fF to 2 fF, without which they
+held device charge alone. The decks of the top level use a node tolerance of 10 uV, a current
+tolerance of 100 pA and a charge tolerance of 1e-16 C, far below the millivolts and nanoamperes
+that the benches resolve. With them every case runs at the three corners.
 
 1.34 Simulation time of the top level
 -------------------------------------
 
 The gate decoder more than doubles the transistor count of the macro. With a free-running 1 MHz
 clock a 3 us transient took 90 s at tt after an operating point of 45 s, so the first modes bench
-(a 46 us power-down case) ran past 10 minutes. The benches of the top level now clock only the
-edges that take and decode each code, the glitch bench steps one code every 1 us, and every
-supply-state case starts from supply ramps, since an operating point with a supply absent failed
-at -40 C and fell back to a transient one.
+(a 46 us power-down case) ran past 10 minutes, and a glitch bench of every step kind in one
+transient passed its 20 minutes. The benches of the top level now clock only the edges that take
+and decode each code, the glitch bench steps one code every 1 us, runs every kind of boundary step
+at tt alone, in two transients at once, and at slow and fast only the steps that rows judge, and
+every supply-state case starts from supply ramps, since an operating point with a supply absent
+failed at -40 C and fell back to a transient one.
 
 1.35 IBIAS sink with AVDD absent
 --------------------------------
@@ -373,6 +378,20 @@ The first glitch bench loaded its first code at a clock edge 0.2 us before RST_N
 the decoder never took it and the first step started from code 0. The first load now comes at
 the first edge after the release, and each measured step is checked to move about one LSB in its
 own direction.
+
+1.38 Operating points of the whole macro
+----------------------------------------
+
+After the off state was added, the first operating point of the whole macro failed its gmin and
+source stepping in three benches and fell back to a transient one: the step bench at slow, the
+noise bench at tt (which then passed its 20 minutes) and the power bench. The transfer sweep at
+slow passed its 20 minutes as well. With the decoder's outputs now active high, a co-simulated
+decoder starts with every output low, so every switch is open and the strings float, where the
+inverters of the old drivers had closed every switch. The benches that start that way (step and
+power) now take a 1 TOhm shunt from every node to ground, and every whole-macro deck that starts
+from an operating point with its supplies up gives starting guesses for the off detector and the
+VREF switch. Each of these operating points then converges by dynamic gmin stepping in about
+10 s at slow.
 
 2. Recorded runs
 ================
