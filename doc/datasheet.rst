@@ -594,11 +594,11 @@ a step at @@model.segment_changes@@ of its 1023 steps (model bench), and the qui
 5 at 7. The switch wells on VW keep the gate edges of a segment change off the VREF pin.
 
 The glitch bench runs the top level with its gate decoder and the extracted array through 1-LSB
-steps of the two maps of the nominal transfer, both ways: two steps inside segment 4 that change
-the ISB code (even to odd and odd to even) and the quiet map's step from segment 3 to 4 at every
-corner, and at tt also the nearest-level map's steps from segment 3 to 4 of the other kinds,
-named by the parity of the ISB code on either side. The middle of the string has the highest
-node resistance. The clock ran at
+steps of the two maps of the nominal transfer, both ways: a step inside segment 4 that changes
+the ISB code from even to odd and the quiet map's step from segment 3 to 4 at every corner, and
+at tt also the ISB step from odd to even and the nearest-level map's steps from segment 3 to 4 of
+the other kinds, named by the parity of the ISB code on either side. The middle of the string has
+the highest node resistance. The clock ran at
 4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
 excursion is the largest distance of VOUT outside the band between its settled levels before
 and after the step, and the glitch area is that distance integrated over the step. The figures

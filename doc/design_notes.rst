@@ -317,9 +317,13 @@ stage, so the fragility of 1.21 did not come back.
 With DVDD absent the shifter's input inverter is dead, both pull-downs are off and the latch keeps
 whatever the operating point or the power-up gives it. At tt every PMOS switch closed, VREF drew
 51.8 uA and VOUT sat at 1.07 V. Each shifter now has a hold NMOS that pulls its latch to the open
-state and an enable NMOS in series with the pull-down that could fight it, both driven by the off
-state of pelta_power. The enable device is three times the pull-down's width, so the crossing of
-AVDD 3.6 V with DVDD 1.08 V at slow barely slows (row shifter_crossing).
+state, driven by the off state of pelta_power. With DVDD up and PD high the pull-down on the other
+side could fight the hold, so an NMOS pass device driven by the on signal takes IN to that
+pull-down's gate, and an NMOS driven by off holds the gate low. The first version put an enable
+NMOS in series with the pull-down instead. Its supply cases stalled the solver where a latch
+released with DVDD still low regenerated (1.33), and they run at every corner with the pass
+device. The crossing of AVDD 3.6 V with DVDD 1.08 V at slow (row shifter_crossing) reads about
+5.1 ns, against 4.7 ns before the off state.
 
 1.32 VREF switch and the model's agreement
 ------------------------------------------
@@ -340,8 +344,8 @@ decoder's flip-flops, and where a level shifter released by the off state with D
 regenerated (node tap0, the shifter's input). Tighter steps, a lower integration order, the
 trapezoidal method and a free-running clock did not help. Three changes did. The decoder outputs
 carry an estimated wire load of 20 fF each, as the run to the shifter row would. The shifter's
-latch, enable and input nodes carry estimated wire loads of 1 fF to 2 fF, without which they
-held device charge alone. The decks of the top level use a node tolerance of 10 uV, a current
+latch nodes, its pull-down's gate and its input complement carry estimated wire loads of 1 fF to
+2 fF, without which they held device charge alone. The decks of the top level use a node tolerance of 10 uV, a current
 tolerance of 100 pA and a charge tolerance of 1e-16 C, far below the millivolts and nanoamperes
 that the benches resolve. With them every case runs at the three corners.
 

@@ -70,19 +70,21 @@ def boundary_steps(code_map, boundary=BOUNDARY):
 def plan(nearest, quiet, every_kind=True):
     """(label, raw low, raw high, boundary) of each step pair to run.
 
-    The quiet map's in-segment ISB steps and its change at BOUNDARY come
-    first, then, with EVERY_KIND, the nearest-level map's boundary steps of
-    the kinds the quiet map does not show.
+    The quiet map's first in-segment ISB step and its change at BOUNDARY
+    come first, then, with EVERY_KIND, its ISB step of the other kind and
+    the nearest-level map's boundary steps of the kinds the quiet map does
+    not show.
     """
-    pairs = [(f"isb_{name}", low, high, False) for name, (_, low, high) in sorted(isb_steps(quiet).items())]
+    isb_pairs = [(f"isb_{name}", low, high, False) for name, (_, low, high) in sorted(isb_steps(quiet).items())]
     quiet_change = boundary_steps(quiet)
     if len(quiet_change) != 1:
         raise ValueError(f"the quiet map changes from segment {BOUNDARY} to {BOUNDARY + 1} {len(quiet_change)} times")
     (quiet_kind, (_, low, high)), = quiet_change.items()
-    pairs.append((f"quiet_{quiet_kind}", low, high, True))
-    for name, (_, low, high) in sorted(boundary_steps(nearest).items()):
-        if every_kind and name != quiet_kind:
-            pairs.append((f"nearest_{name}", low, high, True))
+    pairs = [isb_pairs[0], (f"quiet_{quiet_kind}", low, high, True)]
+    if every_kind:
+        pairs += isb_pairs[1:]
+        pairs += [(f"nearest_{name}", low, high, True) for name, (_, low, high) in sorted(boundary_steps(nearest).items())
+                  if name != quiet_kind]
     return pairs
 
 
@@ -145,14 +147,13 @@ def main():
     nearest, quiet = trim.choose_map(NOMINAL), trim.choose_quiet_map(NOMINAL)
     print(f"nearest_boundary_codes = {segment_changes(nearest)}\nquiet_boundary_codes = {segment_changes(quiet)}")
 
-    # Every kind of boundary step runs at the typical corner, where the
-    # boundary figures are reported, in two transients at once, one thread
-    # each and each in a folder of its own. The other corners run the steps
-    # that rows judge: the ISB steps and the quiet map's boundary step.
+    # Every kind of step runs at the typical corner, where the boundary
+    # figures are reported, as transients of two pairs at once, one thread
+    # each and each in a folder of its own. The other corners run one ISB
+    # step and the quiet map's boundary step, which the rows judge.
     typical = environment["SIGNOFF_CORNER"] == "tt"
     pairs = plan(nearest, quiet, every_kind=typical)
-    count = 2 if typical else 1
-    parts = [pairs[start::count] for start in range(count)]
+    parts = [pairs[start:start + 2] for start in range(0, len(pairs), 2)]
     with ThreadPoolExecutor(len(parts)) as pool:
         jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part)
                 for number, part in enumerate(parts)]

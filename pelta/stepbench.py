@@ -177,7 +177,7 @@ def main():
 
     # Supply ramp with the end code loaded
     ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
-    time, (vout, _, _, _) = transient(folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp)
+    time, (vout, _, _, _) = transient(folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp, [FLOATING])
     reach, final = settling.settle_time(time, vout, 0.0, RAMP_STOP)
     print(f"startup_us = {reach * 1e6:.4f}\nstartup_error_lsb = {abs(final - levels[high]) / lsb:.4f}")
 

@@ -12,15 +12,19 @@ xinvp inb in dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u  $ kit inv_1 sizes
 * of overdrive. Each pull-down then sinks 84 uA against 23 uA from a latch
 * PMOS (ratio 3.7). With latch PMOS four times as wide it still flips in
 * about 10 ns at sf, mismatch included.
-xdown  nb in  nd   avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
+xdown  nb g   avss avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
 xdownb na inb avss avss sg13_hv_nmos w=2u l=0.45u    $ matched to xdown
 
 * off state
 * With DVDD absent both pull-downs are off and the latch would come up at
-* random, so off holds na low (out low, outb high: switch open) and on
-* opens the path that could fight it.
-xenable nd on  avss avss sg13_hv_nmos w=6u l=0.45u   $ three times xdown, little loss at the crossing
-xhold   na off avss avss sg13_hv_nmos w=1u l=0.45u   $ beats xupb by far
+* random, so off holds na low (out low, outb high: switch open). With DVDD
+* up, on passes IN to the gate of xdown and off holds that gate low, so no
+* pull-down fights the hold. With an enable device in series with xdown
+* instead, the solver stalled where a latch released with DVDD still low
+* regenerated.
+xpass   g   on  in   avss sg13_hv_nmos w=1u l=0.45u   $ passes DVDD levels with 1.9 V of gate drive
+xgate   g   off avss avss sg13_hv_nmos w=1u l=0.45u
+xhold   na  off avss avss sg13_hv_nmos w=1u l=0.45u   $ beats xupb by far
 
 * latch
 xup  nb na avdd avdd sg13_hv_pmos w=0.5u l=3u        $ long and weak, 23 uA at VSG 3.6 V, sf, -40 C
@@ -37,6 +41,6 @@ xoutbp outb na avdd avdd sg13_hv_pmos w=2.5u l=0.4u  $ as xoutp
 * stalls where a latch released with DVDD still low regenerates.
 xwna   na   avss cparasitic c=2f
 xwnb   nb   avss cparasitic c=2f
-xwnd   nd   avss cparasitic c=1f
+xwg    g    avss cparasitic c=1f
 xwinb  inb  avss cparasitic c=1f
 .ends pelta_levelshift
