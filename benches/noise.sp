@@ -21,38 +21,38 @@ ibias ibias 0 2u
 rbias ibias 0 10meg
 
 * ------------------------------------------------------------ decoder outputs
-* raw code 0x408 (segment 4, taps 0 and 1, group 3 on CB), active high, held
-* by the decoder's registers; kit buffers on DVDD drive the macro
-vdrive0  drive0  0 0
-vdrive1  drive1  0 0
-vdrive2  drive2  0 0
-vdrive3  drive3  0 0
-vdrive4  drive4  0 {dvdd}
-vdrive5  drive5  0 0
-vdrive6  drive6  0 0
-vdrive7  drive7  0 0
-vdrive8  drive8  0 {dvdd}
-vdrive9  drive9  0 {dvdd}
-vdrive10 drive10 0 0
-vdrive11 drive11 0 0
-vdrive12 drive12 0 0
-vdrive13 drive13 0 0
-vdrive14 drive14 0 0
-vdrive15 drive15 0 0
-vdrive16 drive16 0 0
-vdrive17 drive17 0 0
-vdrive18 drive18 0 0
-vdrive19 drive19 0 0
-vdrive20 drive20 0 0
-vdrive21 drive21 0 0
-vdrive22 drive22 0 0
-vdrive23 drive23 0 0
-vdrive24 drive24 0 0
-vdrive25 drive25 0 0
-vdrive26 drive26 0 0
-vdrive27 drive27 0 0
-vdrive28 drive28 0 {dvdd}
-vdrive29 drive29 0 0
+* raw code 0x408 (segment 4, taps 0 and 1, group 3 on CB), held by the
+* decoder's registers; the complement drives kit inverters on DVDD
+vdrive0  drive0  0 {dvdd}
+vdrive1  drive1  0 {dvdd}
+vdrive2  drive2  0 {dvdd}
+vdrive3  drive3  0 {dvdd}
+vdrive4  drive4  0 0
+vdrive5  drive5  0 {dvdd}
+vdrive6  drive6  0 {dvdd}
+vdrive7  drive7  0 {dvdd}
+vdrive8  drive8  0 0
+vdrive9  drive9  0 0
+vdrive10 drive10 0 {dvdd}
+vdrive11 drive11 0 {dvdd}
+vdrive12 drive12 0 {dvdd}
+vdrive13 drive13 0 {dvdd}
+vdrive14 drive14 0 {dvdd}
+vdrive15 drive15 0 {dvdd}
+vdrive16 drive16 0 {dvdd}
+vdrive17 drive17 0 {dvdd}
+vdrive18 drive18 0 {dvdd}
+vdrive19 drive19 0 {dvdd}
+vdrive20 drive20 0 {dvdd}
+vdrive21 drive21 0 {dvdd}
+vdrive22 drive22 0 {dvdd}
+vdrive23 drive23 0 {dvdd}
+vdrive24 drive24 0 {dvdd}
+vdrive25 drive25 0 {dvdd}
+vdrive26 drive26 0 {dvdd}
+vdrive27 drive27 0 {dvdd}
+vdrive28 drive28 0 0
+vdrive29 drive29 0 {dvdd}
 .include $ROOT/benches/drivers.inc
 
 * No KLU: it breaks .noise

@@ -58,7 +58,7 @@ adac [drv_29 drv_28 drv_27 drv_26 drv_25 drv_24 drv_23 drv_22 drv_21 drv_20 drv_
 +  drv_14 drv_13 drv_12 drv_11 drv_10 drv_9 drv_8 drv_7 drv_6 drv_5 drv_4 drv_3 drv_2 drv_1 drv_0]
 + [drive29 drive28 drive27 drive26 drive25 drive24 drive23 drive22 drive21 drive20 drive19 drive18 drive17 drive16 drive15
 +  drive14 drive13 drive12 drive11 drive10 drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0] logic_out
-.model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n
+.model logic_out dac_bridge out_low={dvdd} out_high=0 t_rise=0.3n t_fall=0.3n
 
 .control
 save v(vout) i(vavdd) i(vref)

@@ -50,13 +50,13 @@ def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
     """B-sources that hold each decoder output at its level for the point of a
     DC sweep of node SWEEP, which steps 0, 1, 2 ... through CODES in turn.
 
-    Source N replays word bit N, active high at the DVDD level, into node
+    Source N replays word bit N, inverted at the DVDD level, into node
     driveN, where benches/drivers.inc takes it through a resistor and a kit
-    buffer to the macro input of INPUTS[N].
+    inverter to the macro input of INPUTS[N].
     """
     lines = []
     for bit in range(WIDTH):
-        levels = [table[code][bit] for code in codes]
+        levels = [1 - table[code][bit] for code in codes]
         points = [(-1.0, levels[0])]
         for index in range(1, len(levels)):
             if levels[index] != levels[index - 1]:

@@ -6,7 +6,7 @@
 Every input is a DVDD-level source with real edges behind a source
 resistance, sampled by an adc_bridge into the decoder RTL that Icarus runs
 through d_cosim. The decoder's outputs leave through dac_bridges with real
-edges into the kit buffers of benches/drivers.inc.
+edges, inverted, into the kit inverters of benches/drivers.inc.
 """
 
 from .decode import WIDTH
@@ -82,6 +82,6 @@ def sources(loads, dvdd):
         f"adecoder [{digital_in}] [{digital_out}] decoder",
         '.model decoder d_cosim simulation="ivlng" sim_args=["./decoder.vvp"]',
         f"adac [{digital_out}] [{analog_out}] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={dvdd:.4g} t_rise=0.3n t_fall=0.3n",
+        f".model logic_out dac_bridge out_low={dvdd:.4g} out_high=0 t_rise=0.3n t_fall=0.3n",
     ]
     return lines
