@@ -388,14 +388,20 @@ own direction.
 
 After the off state was added, the first operating point of the whole macro failed its gmin and
 source stepping in three benches and fell back to a transient one: the step bench at slow, the
-noise bench at tt (which then passed its 20 minutes) and the power bench. The transfer sweep at
-slow passed its 20 minutes as well. With the decoder's outputs now active high, a co-simulated
-decoder starts with every output low, so every switch is open and the strings float, where the
-inverters of the old drivers had closed every switch. The benches that start that way (step and
-power) now take a 1 TOhm shunt from every node to ground, and every whole-macro deck that starts
-from an operating point with its supplies up gives starting guesses for the off detector and the
-VREF switch. Each of these operating points then converges by dynamic gmin stepping in about
-10 s at slow.
+noise bench at tt (which then passed its 20 minutes) and the power bench. With the decoder's
+outputs active high, a co-simulated decoder starts with every output low, so every switch is
+open and the strings float. The benches that start that way (step and power) now take a 1 TOhm
+shunt from every node to ground, and every whole-macro deck that starts from an operating point
+with its supplies up gives starting guesses for the off detector and the VREF switch. Each of
+these operating points then converges by dynamic gmin stepping in about 10 s at slow.
+
+The transfer sweep at slow and the step bench's sweep of operating points passed their time
+limits as well, because many points of the sweep needed gmin stepping. On the first 64 codes at
+slow, kit buffers between the replayed decoder outputs and the macro's inputs needed it at 7
+points against 2 with kit inverters, and the shifter's pass device of 1.31 doubled the count
+again against the shifter without an off state. The bench drivers are kit inverters again, fed
+with the complement of the decoder's outputs, as the decoder's own last stage is an inverter. The
+cause in the shifter was not found, and the transfer bench's limit is raised to 40 minutes.
 
 2. Recorded runs
 ================
