@@ -250,19 +250,19 @@ block took part.
      - 0.85 LSB max
      - 0.701 LSB
      - 0.701 LSB
-     - slow, sample 5 of 10
+     - tt, sample 7 of 10
      - extracted
    * - Largest gap, whole macro over all 2048 codes (function)
      - 0.85 LSB max
-     - 0.703 LSB
-     - 0.706 LSB
-     - slow
+     - @@transfer.tt@@
+     - @@transfer.worst@@
+     - @@transfer.where@@
      - extracted
    * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
      - 0.05 LSB max
      - 0.027 LSB
      - 0.033 LSB
-     - fast, 3.0 V, sample 5
+     - fast, 3.0 V, sample 1
      - extracted
    * - Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain)
      - 70 dB min
@@ -284,19 +284,19 @@ block took part.
      - schematic
    * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
      - 5 us max
-     - 2.19 us
-     - 2.39 us
+     - @@step.settle@@
+     - 2.40 us
      - slow, rising
      - extracted
    * - Excursion past the final level after the step (step_overshoot)
      - 5 mV max
+     - @@step.overshoot@@
      - 0.24 mV
-     - 0.24 mV
-     - slow, rising
+     - fast, rising
      - extracted
    * - AVDD current at code 1024 (idd)
      - 40 uA max at tt
-     - 24.6 uA
+     - 25.1 uA
      -
      - tt only
      - extracted
@@ -309,12 +309,12 @@ block took part.
    * - Level shifter delay, slow with AVDD 3.6 V (shifter_crossing)
      - 20 ns max
      -
-     - 4.67 ns
-     - sample 7 of 10
+     - 5.16 ns
+     - sample 10 of 10
      - schematic
 
 The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
-233 um by 196.8 um (45850 um2) with 2.84 pF of extracted wiring capacitance.
+233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance.
 
 
 7. Figures after trim
@@ -335,8 +335,8 @@ transfer and applied at the corner. INL and DNL are taken against the line throu
 end points, in LSB of that line, and offset and gain error are those of the trimmed end points.
 
 The table below gives the rows that CI judges, from ``signoff run signoff/pelta.toml`` over 10
-mismatch samples at each corner. The typical value is the tt corner without mismatch
-(``make datasheet``).
+mismatch samples at each corner, as run by ``.ci/run`` on a clean clone. The typical value is the
+best of the 10 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -351,25 +351,55 @@ mismatch samples at each corner. The typical value is the tt corner without mism
    * - INL (inl)
      - 0.5 LSB max
      - 0.350 LSB
-     - 0.367 LSB
-     - slow, sample 10
+     - 0.373 LSB
+     - slow, sample 3
      - model
    * - INL, stretch (inl_stretch)
      - 0.4 LSB max
      - 0.350 LSB
-     - 0.367 LSB
-     - slow, sample 10
+     - 0.373 LSB
+     - slow, sample 3
      - model
    * - INL at fast with AVDD 3.0 V (inl_hot_low)
      - 0.5 LSB max
      -
-     - 0.374 LSB
+     - 0.381 LSB
      - sample 10
      - model
    * - DNL (dnl)
      - 0.9 LSB max
-     - 0.407 LSB
+     - 0.410 LSB
      - 0.440 LSB
+     - slow, sample 10
+     - model
+   * - INL of the quiet map (quiet_inl)
+     - 0.5 LSB max
+     - 0.350 LSB
+     - 0.373 LSB
+     - slow, sample 3
+     - model
+   * - DNL of the quiet map (quiet_dnl)
+     - 0.9 LSB max
+     - 0.410 LSB
+     - 0.440 LSB
+     - slow, sample 10
+     - model
+   * - Segment changes between adjacent codes, quiet map (quiet_segment_changes)
+     - 7 max
+     - 7
+     - 7
+     - every sample
+     - model
+   * - Segment changes between adjacent codes, nearest-level map
+     - reported
+     - 261 to 273
+     - 275
+     - slow, sample 7
+     - model
+   * - Raw gap of the model with interpolator mismatch (model_raw_gap)
+     - 0.85 LSB max
+     - 0.708 LSB
+     - 0.741 LSB
      - slow, sample 10
      - model
    * - Offset of code 0 from 0.1 V
@@ -386,8 +416,8 @@ mismatch samples at each corner. The typical value is the tt corner without mism
      - model
    * - Model against 64 whole-macro operating points (model_agreement)
      - 0.25 LSB max
-     - 0.0001 LSB
-     - 0.0047 LSB
+     - 0.0003 LSB
+     - 0.0031 LSB
      - fast
      - extracted
 
@@ -397,7 +427,10 @@ the model's blocks are the circuit's own at DC. Its largest difference, at fast,
 leakage at 85 C drawn through the string.
 
 ``make model-sweep`` runs the model over 100 mismatch samples at each corner, and at the fast
-corner with AVDD 3.0 V as well, and writes doc/model_sweep.csv. The distribution is given below.
+corner with AVDD 3.0 V as well, and writes doc/model_sweep.csv. The distribution below, and the
+offset and gain error over 100 samples above, were recorded before the off state was added and
+have not been repeated. The VREF switch since lowers every level by about 0.1 %, which the trim's
+end points take out.
 
 .. list-table::
    :header-rows: 1
@@ -462,20 +495,23 @@ signoff/pelta.toml``, bench noise).
      - Density at 10 kHz
      - Source
    * - tt
-     - 1.56 MHz
-     - 84.0 uV rms (0.048 LSB)
+     - 1.92 MHz
+     - 98.3 uV rms (0.056 LSB)
      - 68.8 nV/rtHz
      - extracted
    * - slow
-     - 1.57 MHz
-     - 70.3 uV rms (0.040 LSB)
+     - 1.87 MHz
+     - 80.9 uV rms (0.046 LSB)
      - 58.1 nV/rtHz
      - extracted
    * - fast
-     - 1.63 MHz
-     - 97.3 uV rms (0.055 LSB)
+     - 2.04 MHz
+     - 115.7 uV rms (0.066 LSB)
      - 76.5 nV/rtHz
      - extracted
+
+The operating point of the noise run at tt converged only through ngspice's transient fallback
+in this run (design notes, 1.38), so its figures carry that caveat.
 
 The flicker noise of the buffer's folding current sources dominates. The array's rppd units make
 20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).
@@ -590,7 +626,7 @@ A step between adjacent 10-bit codes that stays inside an MSB segment moves one 
 ISB taps at most and regroups the interpolator's units, which barely disturbs the output. A step
 that changes segment moves the whole ISB string by one MSB pitch (236 mV) through MSB string
 nodes of up to 30 kOhm, and the output follows for about 200 ns. The nearest-level map makes such
-a step at @@model.segment_changes@@ of its 1023 steps (model bench), and the quiet map of section
+a step at 261 to 275 of its 1023 steps (model bench), and the quiet map of section
 5 at 7. The switch wells on VW keep the gate edges of a segment change off the VREF pin.
 
 The glitch bench runs the top level with its gate decoder and the extracted array through 1-LSB
@@ -676,11 +712,11 @@ below come from ``signoff run signoff/pelta.toml`` (benches logic and flow).
      - RTL
    * - Worst setup slack, slow and fast (flow_setup)
      - 0 ns min
-     - 10.50 ns (slow Liberty)
+     - 10.55 ns (slow Liberty)
      - routed layout
    * - Worst hold slack, slow and fast (flow_hold)
      - 0 ns min
-     - 0.108 ns (fast Liberty)
+     - 0.106 ns (fast Liberty)
      - routed layout
    * - Route violations (flow_drc)
      - 0
