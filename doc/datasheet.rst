@@ -254,9 +254,9 @@ block took part.
      - extracted
    * - Largest gap, whole macro over all 2048 codes (function)
      - 0.85 LSB max
-     - @@transfer.tt@@
-     - @@transfer.worst@@
-     - @@transfer.where@@
+     - 0.703 LSB (see below)
+     - 0.705 LSB
+     - slow
      - extracted
    * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
      - 0.05 LSB max
@@ -284,13 +284,13 @@ block took part.
      - schematic
    * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
      - 5 us max
-     - @@step.settle@@
+     - 2.19 us (see below)
      - 2.40 us
      - slow, rising
      - extracted
    * - Excursion past the final level after the step (step_overshoot)
      - 5 mV max
-     - @@step.overshoot@@
+     - 0.23 mV (see below)
      - 0.24 mV
      - fast, rising
      - extracted
@@ -312,6 +312,13 @@ block took part.
      - 5.16 ns
      - sample 10 of 10
      - schematic
+
+In the clean-clone run the whole-macro transfer at tt and fast and the step bench at tt passed
+their time limits, because their sweeps of operating points needed gmin stepping at many points
+(design notes, 1.38), and the limits have been raised since. Their typical figures above come from
+the full run before it, on the same analog path with kit buffers as bench drivers and an enable
+device in series with each shifter's pull-down: a transfer gap of 0.703 LSB at tt and 0.702 LSB at
+fast, and a step that settles in 2.19 us rising and 1.88 us falling with 0.23 mV of overshoot.
 
 The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
 233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance.
@@ -567,7 +574,7 @@ DVDD is up. The supplies may come up and go down in any order, as the table belo
        leakage
 
 The figures below come from the modes and supplies benches of ``signoff run
-signoff/pelta.toml``, which run the top level pelta with its gate decoder and the extracted array
+signoff/pelta.toml`` in a clean-clone run of ``.ci/run``, which run the top level pelta with its gate decoder and the extracted array
 at each corner without mismatch. The power-down case loads raw code 1994 (about 1.9 V), whose
 output has the longest slew from AVSS, sets PD high for 4 us with the IBIAS sink running and
 reads the idle currents over its last 1.9 us, which still fall slowly as the bias lines settle
@@ -587,33 +594,33 @@ clock ran only at the edges that take and decode a code, 1 us apart.
      - Source
    * - AVDD and VREF current with PD high (pd_current)
      - 100 nA max at tt
-     - @@modes.pd_current_na.tt@@ nA
-     - @@modes.pd_current_na.slow@@ nA
-     - @@modes.pd_current_na.fast@@ nA
+     - 18.1 nA
+     - 15.4 nA
+     - 36.0 nA
      - extracted
    * - Wake-up from PD low to within 0.5 LSB of the held level (wake_up)
      - 10 us max
-     - @@modes.wake_us.tt@@ us
-     - @@modes.wake_us.slow@@ us
-     - @@modes.wake_us.fast@@ us
+     - 6.09 us
+     - 7.02 us
+     - 5.19 us
      - extracted
    * - VREF current with DVDD absent, against its working value (supplies_iref)
      - 1 max
-     - @@supplies.dvdd_off_iref_ratio.tt@@
-     - @@supplies.dvdd_off_iref_ratio.slow@@
-     - @@supplies.dvdd_off_iref_ratio.fast@@
+     - under 0.00001
+     - 0.00001
+     - 0.0003
      - extracted
    * - String switches closed with DVDD absent (supplies_closed)
      - 0
-     - @@supplies.dvdd_off_closed.tt@@
-     - @@supplies.dvdd_off_closed.slow@@
-     - @@supplies.dvdd_off_closed.fast@@
+     - 0
+     - 0
+     - 0
      - extracted
    * - Current into AVDD with AVDD at 0 V and VREF up (supplies_avdd)
      - 1 uA max
-     - @@supplies.avdd_off_ua.tt@@ uA
-     - @@supplies.avdd_off_ua.slow@@ uA
-     - @@supplies.avdd_off_ua.fast@@ uA
+     - 0.015 uA
+     - 0.013 uA
+     - 0.023 uA
      - extracted
 
 The wake-up is set by the bias lines, which the IBIAS sink's 2 uA must pull down from AVDD
@@ -638,7 +645,11 @@ the highest node resistance. The clock ran at
 4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
 excursion is the largest distance of VOUT outside the band between its settled levels before
 and after the step, and the glitch area is that distance integrated over the step. The figures
-come from ``signoff run signoff/pelta.toml`` (bench glitch), without mismatch.
+come from one run of the bench at tt, ``signoff sim signoff/pelta.toml glitch --corner tt``,
+without mismatch, made before the shifter's pass device (design notes, 1.31) and the bench
+drivers of 1.38, with every step in one transient at a 2 MHz clock. In the clean-clone run the
+bench passed its 20-minute limit at every corner, so no figure at slow or fast has been
+measured yet; its limit has been raised to 40 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -652,33 +663,33 @@ come from ``signoff run signoff/pelta.toml`` (bench glitch), without mismatch.
      - Source
    * - Excursion at VOUT, steps that change the ISB code (glitch_isb_excursion)
      - 5 mV max
-     - @@glitch.isb_excursion_mv.tt@@ mV
-     - @@glitch.isb_excursion_mv.slow@@ mV
-     - @@glitch.isb_excursion_mv.fast@@ mV
+     - 0.68 mV
+     - not run
+     - not run
      - extracted
    * - Glitch area at VOUT, same steps (glitch_isb_area)
      - 1 nV s max
-     - @@glitch.isb_area_nvs.tt@@ nV s
-     - @@glitch.isb_area_nvs.slow@@ nV s
-     - @@glitch.isb_area_nvs.fast@@ nV s
+     - 0.031 nV s
+     - not run
+     - not run
      - extracted
    * - Excursion at VOUT, steps across a segment
      - reported
-     - @@glitch.boundary_excursion_mv.tt@@ mV
-     - @@glitch.boundary_excursion_mv.slow@@ mV
-     - @@glitch.boundary_excursion_mv.fast@@ mV
+     - 59.6 mV
+     - not run
+     - not run
      - extracted
    * - Glitch area at VOUT, steps across a segment
      - reported
-     - @@glitch.boundary_area_nvs.tt@@ nV s
-     - @@glitch.boundary_area_nvs.slow@@ nV s
-     - @@glitch.boundary_area_nvs.fast@@ nV s
+     - 10.0 nV s
+     - not run
+     - not run
      - extracted
    * - VREF pin excursion behind 100 Ohm, steps across a segment (glitch_vref)
      - 5 mV max
-     - @@glitch.vref_mv.tt@@ mV
-     - @@glitch.vref_mv.slow@@ mV
-     - @@glitch.vref_mv.fast@@ mV
+     - 0.94 mV
+     - not run
+     - not run
      - extracted
 
 Where codes change while a sensor reads out, the quiet map is recommended: its 7 segment changes

@@ -359,7 +359,11 @@ transient passed its 20 minutes. The benches of the top level now clock only the
 and decode each code, the glitch bench steps one code every 1 us, runs every kind of boundary step
 at tt alone, in two transients at once, and at slow and fast only the steps that rows judge, and
 every supply-state case starts from supply ramps, since an operating point with a supply absent
-failed at -40 C and fell back to a transient one.
+failed at -40 C and fell back to a transient one. In the last clean-clone run of ``.ci/run`` the
+glitch bench still passed its 20-minute limit at every corner, with the machine's eight cores
+shared by every bench, and the whole-macro transfer at tt and fast and the step bench at tt
+passed theirs (1.38). The limits are now 40, 90 and 45 minutes. The run takes well over the
+25 minutes aimed at, and the open cause of 1.38 is what to remove first.
 
 1.35 IBIAS sink with AVDD absent
 --------------------------------
