@@ -362,7 +362,8 @@ every supply-state case starts from supply ramps, since an operating point with 
 failed at -40 C and fell back to a transient one. In the last clean-clone run of ``.ci/run`` the
 glitch bench still passed its 20-minute limit at every corner, with the machine's eight cores
 shared by every bench, and the whole-macro transfer at tt and fast and the step bench at tt
-passed theirs (1.38). The limits are now 40, 90 and 45 minutes. The run takes well over the
+passed theirs (1.38). The limits are now 40, 90 and 45 minutes, and the transfer runs as four
+sweeps at once. The run takes well over the
 25 minutes aimed at, and the open cause of 1.38 is what to remove first.
 
 1.35 IBIAS sink with AVDD absent
@@ -404,8 +405,12 @@ limits as well, because many points of the sweep needed gmin stepping. On the fi
 slow, kit buffers between the replayed decoder outputs and the macro's inputs needed it at 7
 points against 2 with kit inverters, and the shifter's pass device of 1.31 doubled the count
 again against the shifter without an off state. The bench drivers are kit inverters again, fed
-with the complement of the decoder's outputs, as the decoder's own last stage is an inverter. The
-cause in the shifter was not found, and the transfer bench's limit is raised to 40 minutes.
+with the complement of the decoder's outputs, as the decoder's own last stage is an inverter. In
+the clean-clone run that followed, the transfer at slow took 7 minutes, but at tt and fast the
+inverters needed gmin stepping at about 150 points in 40 minutes, where buffers with the earlier
+shifter had needed it at 13 in the whole sweep; removing the shifter's pass device did not change
+the count at tt. The cause is not found. The transfer bench now sweeps its codes as four ranges
+at once, one thread each, through the same operating-point sweep as the step bench.
 
 2. Recorded runs
 ================

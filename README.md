@@ -86,7 +86,7 @@ The folders of the project are listed below.
 | layout/ | the Magic Tcl script that draws pelta_array, its generated placement and routing tables, and the step that adds EXTBlock to its GDS |
 | rtl/ | the decoder and the program that writes its output table |
 | benches/ | ngspice decks of the benches, and the decoder's own testbenches in benches/logic/ |
-| pelta/ | the model of errors and noise, the production trim, the command benches (model, agreement, step, modes, glitch, decoder, flow), the decoder's gate netlist writer and the measurement code |
+| pelta/ | the model of errors and noise, the production trim, the command benches (transfer, model, agreement, step, modes, glitch, decoder, flow), the decoder's gate netlist writer and the measurement code |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests, test cases and planted faults |
 | tools/ | the decoder's flow settings, the crossing configuration, the array's table generator, and the scripts that draw the datasheet's plots and doc/pelta_array.png |
