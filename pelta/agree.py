@@ -15,7 +15,7 @@ from pathlib import Path
 from pelta import decode
 from pelta.levels import LSB, SPAN_HIGH, SPAN_LOW
 from pelta.modelbench import CORNER, DataError, block_transfers
-from pelta.stepbench import ROOT, operating_levels
+from pelta.stepbench import ROOT, levels_in_parts
 
 SEED = 20261220
 COUNT = 64
@@ -46,7 +46,7 @@ def main():
 
     codes = draw(predicted)
     table, _ = decode.read_table(ROOT / "build/decode/table.txt")
-    measured = operating_levels(folder, os.environ, table, sorted(set(codes) | set(OUTSIDE)))
+    measured = levels_in_parts(folder, os.environ, table, sorted(set(codes) | set(OUTSIDE)), 2)
     with open(folder / "agree.txt", "w") as record:
         for code in sorted(measured):
             record.write(f"{code} {predicted[code]:.9f} {measured[code]:.9f}\n")

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import decode, settling, stimulus
@@ -104,6 +105,23 @@ def operating_levels(folder, environment, table, codes):
     return dict(zip(codes, levels))
 
 
+def levels_in_parts(folder, environment, table, codes, parts):
+    """operating_levels of CODES as PARTS sweeps at once, one thread each and
+    each in a folder of its own, since many operating points of the whole
+    macro need gmin stepping since the off state was added."""
+    size = -(-len(codes) // parts)
+    ranges = [codes[start:start + size] for start in range(0, len(codes), size)]
+    for number in range(len(ranges)):
+        (folder / f"part{number}").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(len(ranges)) as pool:
+        jobs = [pool.submit(operating_levels, folder / f"part{number}", environment, table, part)
+                for number, part in enumerate(ranges)]
+        levels = {}
+        for job in jobs:
+            levels.update(job.result())
+    return levels
+
+
 def transient(folder, environment, name, loads, stop, supply, guesses=()):
     dvdd = float(environment["SIGNOFF_DVDD"])
     body = [supply, *guesses, *stimulus.sources(loads, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
@@ -156,7 +174,7 @@ def main():
 
     # Codes nearest the ends of the span
     codes = [code for target in (LOW, HIGH) for code in CANDIDATES[target]]
-    levels = operating_levels(folder, environment, table, codes)
+    levels = levels_in_parts(folder, environment, table, codes, 2)
     low, high = nearest_code(levels, CANDIDATES[LOW], LOW), nearest_code(levels, CANDIDATES[HIGH], HIGH)
     for target, code in ((LOW, low), (HIGH, high)):
         if abs(levels[code] - target) > 8 * lsb:

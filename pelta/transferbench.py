@@ -8,16 +8,13 @@ Run by signoff for each corner.
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import decode
 from .post import transfer
-from .stepbench import ROOT, operating_levels
+from .stepbench import ROOT, levels_in_parts
 
-# Many operating points of the sweep need gmin stepping since the off state
-# was added, so the codes run as PARTS sweeps at once, one thread each and
-# each in a folder of its own.
+# sweeps at once
 PARTS = 4
 
 
@@ -25,17 +22,7 @@ def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     table, _ = decode.read_table(ROOT / "build/decode/table.txt")
-    size = decode.CODES // PARTS
-    ranges = [list(range(start, start + size)) for start in range(0, decode.CODES, size)]
-    for number in range(len(ranges)):
-        (folder / f"part{number}").mkdir(exist_ok=True)
-    with ThreadPoolExecutor(len(ranges)) as pool:
-        jobs = [pool.submit(operating_levels, folder / f"part{number}", environment, table, codes)
-                for number, codes in enumerate(ranges)]
-        levels = {}
-        for job in jobs:
-            levels.update(job.result())
-
+    levels = levels_in_parts(folder, environment, table, list(range(decode.CODES)), PARTS)
     lines = [f"{code} {levels[code]:.10e}" for code in range(decode.CODES)]
     (folder / "transfer.dat").write_text("\n".join(lines) + "\n")
     transfer.main(folder)
