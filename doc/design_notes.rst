@@ -410,7 +410,9 @@ the clean-clone run that followed, the transfer at slow took 7 minutes, but at t
 inverters needed gmin stepping at about 150 points in 40 minutes, where buffers with the earlier
 shifter had needed it at 13 in the whole sweep; removing the shifter's pass device did not change
 the count at tt. The cause is not found. The transfer bench now sweeps its codes as four ranges
-at once, one thread each, through the same operating-point sweep as the step bench.
+at once, and the step and agreement benches theirs as two, one thread each, through one shared
+operating-point sweep. They give the same figures as the single sweeps (transfer gap 0.7052 LSB
+at slow, agreement 0.00311 LSB at fast).
 
 2. Recorded runs
 ================
