@@ -32,7 +32,7 @@ $(BUILD)/.installed: pyproject.toml $(BUILD)/.requirements
 
 # ------------------------------------------------------------ decoder RTL
 # The d_cosim image holds the decoder alone, so its ports are the cosim vectors.
-decoder: $(BUILD)/decoder.vvp $(BUILD)/decode/table.txt $(BUILD)/decode/sweep.sp $(BUILD)/decode/words.sp \
+decoder: $(BUILD)/decoder.vvp $(BUILD)/decode/table.txt $(BUILD)/decode/words.sp \
 	$(BUILD)/gates/pelta_decoder.spice
 
 $(BUILD)/decoder.vvp: rtl/pelta_decoder.sv
@@ -46,9 +46,6 @@ $(BUILD)/decode/dump.vvp: rtl/pelta_decoder.sv rtl/pelta_decode_dump.sv
 $(BUILD)/decode/table.txt: $(BUILD)/decode/dump.vvp
 	vvp -n $< +table=$@ > $(BUILD)/decode/dump.log || (cat $(BUILD)/decode/dump.log; rm -f $@; exit 1)
 	@grep -q "FATAL\|ERROR" $(BUILD)/decode/dump.log && { cat $(BUILD)/decode/dump.log; rm -f $@; exit 1; } || true
-
-$(BUILD)/decode/sweep.sp: $(BUILD)/decode/table.txt pelta/decode.py
-	$(PYTHON) -m pelta.decode $< $@
 
 $(BUILD)/decode/words.sp: $(BUILD)/decode/table.txt pelta/decode.py
 	$(PYTHON) -m pelta.decode --words $< $@

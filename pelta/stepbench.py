@@ -98,7 +98,7 @@ def operating_levels(folder, environment, table, codes):
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
     body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, codes), ".control",
             f"dc vcode 0 {len(codes) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
-    run(folder, "levels", deck("* operating points of the step codes", body, environment))
+    run(folder, "levels", deck("* operating points of the whole macro", body, environment))
     sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
     if len(levels) != len(codes) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
         raise RuntimeError("the operating-point sweep did not cover every code")
