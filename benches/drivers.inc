@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------------
 * drive<bit> is the bench's ideal copy of decoder word bit <bit>, inverted, as
 * the decoder's last stage is an inverter too. 2 kOhm and a kit inverter give
-* each macro input a real source impedance and real edges. A kit buffer in
-* its place made DC sweeps at slow need gmin stepping at three times as
-* many points.
+* each macro input a real source impedance and real edges in the transients.
+* The DC sweeps of operating points leave them out and hold the macro inputs
+* at the decoder's levels directly (design notes, 1.39).
 rdrive0  drive0  gate0  2k
 xdrive0  msb0    gate0  dvdd 0 sg13g2_inv_1
 rdrive1  drive1  gate1  2k

@@ -414,6 +414,38 @@ at once, and the step and agreement benches theirs as two, one thread each, thro
 operating-point sweep. They give the same figures as the single sweeps (transfer gap 0.7052 LSB
 at slow, agreement 0.00311 LSB at fast).
 
+1.39 Kit-cell drivers in the DC sweeps
+-------------------------------------
+
+The cause left open in 1.38 is found. Runs of 16 codes of the schematic macro (codes 600 to 615,
+where the output is in its range, and codes 40 to 55) compared bench drivers and shifter forms:
+
+- kit inverters fed with the complement, and the shifter with the pass device: gmin stepping at
+  12 of 16 points at tt; kit buffers fed with the true levels: none at tt and fast, every point at
+  slow;
+- kit inverters with the shifter of the enable in series (before 1.31): none at tt;
+- the decoder's levels held on the macro inputs by ideal sources: none at tt, slow or fast, at
+  either range, besides the first operating point of each sweep.
+
+So neither the off state nor pelta_power slows the sweeps; the kit cells between the replayed
+word and the shifter inputs do, in a way that depends on the corner and on the shifter's input
+devices. A decoder output at rest sits at a rail, so an ideal source is its DC model. The DC
+sweeps of the transfer, step and agreement benches now hold the macro inputs at the decoder's
+levels; the transients of the step bench keep the kit inverters of benches/drivers.inc, and the
+glitch, modes and supplies benches the decoder itself as kit gates.
+
+In the transfer bench at tt (signoff sim, four ranges of 512 codes at once), the three upper
+ranges needed gmin stepping only for their first operating point and took 5.5 to 6 minutes each.
+The range from code 0 needed it at 15 points, and at one point dynamic gmin stepping, true gmin
+stepping and source stepping all failed and ngspice fell back to a transient operating point,
+which the bench refuses, so the row was not measured in that run. The floor, where the output
+stage leaves regulation, is what remains open.
+
+Runs with 8 codes from code 0 misled this search at first: there the floor alone makes most
+points need gmin stepping, whatever the drivers, and decks whose .nodeset named a node that a
+substitute block had turned into a source ended in a syntax error that a quick count of gmin
+notes read as a fast run. Each comparison above was checked for its output file.
+
 2. Recorded runs
 ================
 

@@ -50,20 +50,22 @@ def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
     """B-sources that hold each decoder output at its level for the point of a
     DC sweep of node SWEEP, which steps 0, 1, 2 ... through CODES in turn.
 
-    Source N replays word bit N, inverted at the DVDD level, into node
-    driveN, where benches/drivers.inc takes it through a resistor and a kit
-    inverter to the macro input of INPUTS[N].
+    Source N holds word bit N at the DVDD level on the macro input of
+    INPUTS[N]. A decoder output at rest sits at a rail, so an ideal source is
+    its DC model; kit cells between source and macro made ngspice restart
+    the operating point by gmin stepping at almost every point of the sweep
+    (design notes, 1.39).
     """
     lines = []
     for bit in range(WIDTH):
-        levels = [1 - table[code][bit] for code in codes]
+        levels = [table[code][bit] for code in codes]
         points = [(-1.0, levels[0])]
         for index in range(1, len(levels)):
             if levels[index] != levels[index - 1]:
                 points += [(index - 0.6, levels[index - 1]), (index - 0.4, levels[index])]
         points.append((len(levels) + 1.0, levels[-1]))
         pairs = [f"{x:g}, {y}" for x, y in points]
-        lines.append(f"bdrive{bit} drive{bit} 0 v = {{{dvdd}}} * pwl(v({sweep})")
+        lines.append(f"bdrive{bit} {INPUTS[bit]} 0 v = {{{dvdd}}} * pwl(v({sweep})")
         lines += ["+ , " + ", ".join(pairs[start:start + 12]) for start in range(0, len(pairs), 12)]
         lines.append("+ )")
     return lines

@@ -75,9 +75,10 @@ def whole_deck(title, includes, options, macro, body, environment):
     ])
 
 
-def deck(title, body, environment):
-    """A whole deck: the corner's models, the blocks, the level and the drivers."""
-    includes = [ROOT / "spice/pelta_core.spice", ROOT / "benches/drivers.inc"]
+def deck(title, body, environment, drivers=True):
+    """A whole deck: the corner's models, the blocks, the level and, for the
+    transients, the kit-cell drivers of benches/drivers.inc."""
+    includes = [ROOT / "spice/pelta_core.spice"] + ([ROOT / "benches/drivers.inc"] if drivers else [])
     return whole_deck(title, includes, [".option method=gear reltol=1e-4 klu"], MACRO, body, environment)
 
 
@@ -98,7 +99,7 @@ def operating_levels(folder, environment, table, codes):
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
     body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, codes), ".control",
             f"dc vcode 0 {len(codes) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
-    run(folder, "levels", deck("* operating points of the whole macro", body, environment))
+    run(folder, "levels", deck("* operating points of the whole macro", body, environment, drivers=False))
     sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
     if len(levels) != len(codes) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
         raise RuntimeError("the operating-point sweep did not cover every code")
@@ -107,8 +108,7 @@ def operating_levels(folder, environment, table, codes):
 
 def levels_in_parts(folder, environment, table, codes, parts):
     """operating_levels of CODES as PARTS sweeps at once, one thread each and
-    each in a folder of its own, since many operating points of the whole
-    macro need gmin stepping since the off state was added."""
+    each in a folder of its own."""
     size = -(-len(codes) // parts)
     ranges = [codes[start:start + size] for start in range(0, len(codes), size)]
     for number in range(len(ranges)):
