@@ -438,8 +438,10 @@ In the transfer bench at tt (signoff sim, four ranges of 512 codes at once), the
 ranges needed gmin stepping only for their first operating point and took 5.5 to 6 minutes each.
 The range from code 0 needed it at 15 points, and at one point dynamic gmin stepping, true gmin
 stepping and source stepping all failed and ngspice fell back to a transient operating point,
-which the bench refuses, so the row was not measured in that run. The floor, where the output
-stage leaves regulation, is what remains open.
+which the bench refuses, so the row was not measured in that run. The same range swept from
+code 511 down to code 0 needed gmin stepping at 10 points and no fallback, in 6.6 minutes, and
+its levels agree with the upward sweep's to 3.3 uV. Each sweep of operating points now runs from
+its last code to its first; that bench state has not been run at every corner yet.
 
 Runs with 8 codes from code 0 misled this search at first: there the floor alone makes most
 points need gmin stepping, whatever the drivers, and decks whose .nodeset named a node that a

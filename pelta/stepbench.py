@@ -95,15 +95,19 @@ def run(folder, name, text):
 
 
 def operating_levels(folder, environment, table, codes):
-    """VOUT at the operating point of each code, from one DC sweep."""
+    """VOUT at the operating point of each code, from one DC sweep that runs
+    from the last of CODES to the first: started at the floor, where the
+    output stage leaves regulation, the sweep at tt fell back to a transient
+    operating point (design notes, 1.39)."""
+    order = list(codes)[::-1]
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
-    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, codes), ".control",
-            f"dc vcode 0 {len(codes) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
+    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, order), ".control",
+            f"dc vcode 0 {len(order) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
     run(folder, "levels", deck("* operating points of the whole macro", body, environment, drivers=False))
     sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
-    if len(levels) != len(codes) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
+    if len(levels) != len(order) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
         raise RuntimeError("the operating-point sweep did not cover every code")
-    return dict(zip(codes, levels))
+    return dict(zip(order, levels))
 
 
 def levels_in_parts(folder, environment, table, codes, parts):
