@@ -441,7 +441,13 @@ stepping and source stepping all failed and ngspice fell back to a transient ope
 which the bench refuses, so the row was not measured in that run. The same range swept from
 code 511 down to code 0 needed gmin stepping at 10 points and no fallback, in 6.6 minutes, and
 its levels agree with the upward sweep's to 3.3 uV. Each sweep of operating points now runs from
-its last code to its first; that bench state has not been run at every corner yet.
+its last code to its first. In the clean-clone run that followed, the transfer at tt met its row
+with the same levels as the run with kit buffers of 1.38 (within 0.2 nV), but at fast the range
+from code 0 reached a point near the floor where gmin stepping, source stepping and the transient
+operating point all failed. A range whose downward sweep fails is now swept upward as well, and
+only both failing fails the bench. The sweep sources reach the macro inputs through 2 kOhm, the
+output impedance of a kit gate, as the specification asks of every bench's sources; in runs of
+16 codes at fast that changed neither the levels' convergence nor the count of gmin stepping.
 
 Runs with 8 codes from code 0 misled this search at first: there the floor alone makes most
 points need gmin stepping, whatever the drivers, and decks whose .nodeset named a node that a

@@ -50,8 +50,9 @@ def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
     """B-sources that hold each decoder output at its level for the point of a
     DC sweep of node SWEEP, which steps 0, 1, 2 ... through CODES in turn.
 
-    Source N holds word bit N at the DVDD level on the macro input of
-    INPUTS[N]. A decoder output at rest sits at a rail, so an ideal source is
+    Source N holds word bit N at the DVDD level on node driveN, which reaches
+    the macro input of INPUTS[N] through 2 kOhm, the source impedance of a
+    kit gate's output. A decoder output at rest sits at a rail, so this is
     its DC model; kit cells between source and macro made ngspice restart
     the operating point by gmin stepping at almost every point of the sweep
     (design notes, 1.39).
@@ -65,9 +66,10 @@ def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
                 points += [(index - 0.6, levels[index - 1]), (index - 0.4, levels[index])]
         points.append((len(levels) + 1.0, levels[-1]))
         pairs = [f"{x:g}, {y}" for x, y in points]
-        lines.append(f"bdrive{bit} {INPUTS[bit]} 0 v = {{{dvdd}}} * pwl(v({sweep})")
+        lines.append(f"bdrive{bit} drive{bit} 0 v = {{{dvdd}}} * pwl(v({sweep})")
         lines += ["+ , " + ", ".join(pairs[start:start + 12]) for start in range(0, len(pairs), 12)]
         lines.append("+ )")
+        lines.append(f"rdrive{bit} drive{bit} {INPUTS[bit]} 2k")
     return lines
 
 

@@ -94,20 +94,32 @@ def run(folder, name, text):
         raise RuntimeError(f"{name}: ngspice failed: {problems[:3] or done.returncode}")
 
 
-def operating_levels(folder, environment, table, codes):
-    """VOUT at the operating point of each code, from one DC sweep that runs
-    from the last of CODES to the first: started at the floor, where the
-    output stage leaves regulation, the sweep at tt fell back to a transient
-    operating point (design notes, 1.39)."""
-    order = list(codes)[::-1]
+def sweep_levels(folder, name, environment, table, order):
+    """VOUT at the operating point of each code, from one DC sweep that steps
+    through the codes of ORDER in turn."""
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
     body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, order), ".control",
-            f"dc vcode 0 {len(order) - 1} 1", "wrdata levels.dat v(vout)", ".endc"]
-    run(folder, "levels", deck("* operating points of the whole macro", body, environment, drivers=False))
-    sweep, (levels,) = read_wrdata(folder / "levels.dat", 1)
+            f"dc vcode 0 {len(order) - 1} 1", f"wrdata {name}.dat v(vout)", ".endc"]
+    run(folder, name, deck("* operating points of the whole macro", body, environment, drivers=False))
+    sweep, (levels,) = read_wrdata(folder / f"{name}.dat", 1)
     if len(levels) != len(order) or any(abs(point - index) > 1e-6 for index, point in enumerate(sweep)):
-        raise RuntimeError("the operating-point sweep did not cover every code")
+        raise RuntimeError(f"{name}: the operating-point sweep did not cover every code")
     return dict(zip(order, levels))
+
+
+def operating_levels(folder, environment, table, codes):
+    """VOUT at the operating point of each of CODES, from one DC sweep from
+    the last code to the first, or, where ngspice fails on that one, from one
+    from the first to the last. Near the floor, where the output stage leaves
+    regulation, a point can defeat every operating-point method when reached
+    from one side (design notes, 1.39); both fails is a failure."""
+    failures = []
+    for name, order in (("levels", list(codes)[::-1]), ("levels_up", list(codes))):
+        try:
+            return sweep_levels(folder, name, environment, table, order)
+        except RuntimeError as error:
+            failures.append(str(error))
+    raise RuntimeError("; ".join(failures))
 
 
 def levels_in_parts(folder, environment, table, codes, parts):

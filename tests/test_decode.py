@@ -78,12 +78,15 @@ def test_sweep_source_steps_between_points():
     source = " ".join(lines[:lines.index("+ )") + 1]).replace("+ ", "")
     numbers = [float(word) for word in re.findall(r"-?\d+\.?\d*", source.split("v(code)")[1])]
     points = list(zip(numbers[0::2], numbers[1::2]))
-    # codes 2, 3, 1, 0 carry bit 0 as 0, 1, 1, 0, held on the macro input msb0
-    assert lines[0].startswith("bdrive0 msb0 0 ")
+    # codes 2, 3, 1, 0 carry bit 0 as 0, 1, 1, 0, held on drive0 and through 2 kOhm on msb0
+    assert lines[0].startswith("bdrive0 drive0 0 ")
     assert points == [(-1, 0), (0.4, 0), (0.6, 1), (2.4, 1), (2.6, 0), (5, 0)]
-    steady = " ".join(lines[lines.index("+ )") + 1:lines.index("+ )", lines.index("+ )") + 1) + 1])
-    assert steady.startswith("bdrive1 msb1 0 ")
+    end = lines.index("+ )")
+    assert lines[end + 1] == "rdrive0 drive0 msb0 2k"
+    steady = " ".join(lines[end + 2:lines.index("+ )", end + 1) + 1])
+    assert steady.startswith("bdrive1 drive1 0 ")
     assert "-1, 1" in steady and "0.4" not in steady
+    assert sum(line.startswith("rdrive") for line in lines) == decode.WIDTH
 
 
 def test_inputs_follow_decoder_bit_order():

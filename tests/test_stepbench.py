@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from pelta.settling import LSB
+from pelta import stepbench
 from pelta.stepbench import nearest_code, step_figures
 
 PERIOD = 1e-6
@@ -92,3 +93,39 @@ def test_nearest_code_in_both_orders():
     assert nearest_code(levels, [10, 11, 12], 0.1) == 10
     assert nearest_code(levels, [12, 11, 10], 0.1) == 10
     assert nearest_code(levels, [12, 11, 10], 0.1018) == 11
+
+
+def test_levels_come_from_the_downward_sweep_first(monkeypatch, tmp_path):
+    seen = []
+
+    def sweep(folder, name, environment, table, order):
+        seen.append((name, order))
+        return {code: float(code) for code in order}
+
+    monkeypatch.setattr(stepbench, "sweep_levels", sweep)
+    levels = stepbench.operating_levels(tmp_path, {}, {}, [3, 4, 5])
+    assert seen == [("levels", [5, 4, 3])]
+    assert levels == {3: 3.0, 4: 4.0, 5: 5.0}
+
+
+def test_upward_sweep_stands_in_where_the_downward_one_fails(monkeypatch, tmp_path):
+    seen = []
+
+    def sweep(folder, name, environment, table, order):
+        seen.append(name)
+        if name == "levels":
+            raise RuntimeError("levels: ngspice failed")
+        return {code: 1.0 for code in order}
+
+    monkeypatch.setattr(stepbench, "sweep_levels", sweep)
+    assert stepbench.operating_levels(tmp_path, {}, {}, [7, 8]) == {7: 1.0, 8: 1.0}
+    assert seen == ["levels", "levels_up"]
+
+
+def test_both_sweeps_failing_is_a_failure(monkeypatch, tmp_path):
+    def sweep(folder, name, environment, table, order):
+        raise RuntimeError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(stepbench, "sweep_levels", sweep)
+    with pytest.raises(RuntimeError, match="levels: ngspice failed; levels_up: ngspice failed"):
+        stepbench.operating_levels(tmp_path, {}, {}, [1, 2])
