@@ -446,8 +446,9 @@ with the same levels as the run with kit buffers of 1.38 (within 0.2 nV), but at
 from code 0 reached a point near the floor where gmin stepping, source stepping and the transient
 operating point all failed. A range whose downward sweep fails is now swept upward as well, and
 only both failing fails the bench. The sweep sources reach the macro inputs through 2 kOhm, the
-output impedance of a kit gate, as the specification asks of every bench's sources; in runs of
-16 codes at fast that changed neither the levels' convergence nor the count of gmin stepping.
+output impedance of a kit gate, as the specification asks of every bench's sources; in sweeps at
+fast from code 24 down to 0 (gmin stepping at 7 points either way) and from 615 down to 600 (none
+besides the first point) the resistors changed nothing.
 
 Runs with 8 codes from code 0 misled this search at first: there the floor alone makes most
 points need gmin stepping, whatever the drivers, and decks whose .nodeset named a node that a
