@@ -450,6 +450,15 @@ output impedance of a kit gate, as the specification asks of every bench's sourc
 fast from code 24 down to 0 (gmin stepping at 7 points either way) and from 615 down to 600 (none
 besides the first point) the resistors changed nothing.
 
+The clean-clone run of that state is still not green. The transfer met its row at slow (gap
+0.7048 LSB) and its three upper ranges converged at every corner with gmin stepping at one or
+two points each, but the range from code 0 failed both ways at tt and at fast: each sweep
+reached a point near the floor where ngspice fell back to a transient operating point, which
+failed or which the bench refuses. Which point it is depends on the path (at tt the same range
+had passed downward without the resistors), so the floor itself, where the output stage leaves
+regulation, is what is open: its operating points, not the bench's drivers. The step and
+agreement benches, whose sweeps hold 65 to 68 codes, finished at every corner.
+
 Runs with 8 codes from code 0 misled this search at first: there the floor alone makes most
 points need gmin stepping, whatever the drivers, and decks whose .nodeset named a node that a
 substitute block had turned into a source ended in a syntax error that a quick count of gmin
