@@ -646,11 +646,9 @@ the highest node resistance. The clock ran at
 4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
 excursion is the largest distance of VOUT outside the band between its settled levels before
 and after the step, and the glitch area is that distance integrated over the step. The figures
-come from one run of the bench at tt, ``signoff sim signoff/pelta.toml glitch --corner tt``,
-without mismatch, made before the shifter's pass device (design notes, 1.31) and the bench
-drivers of 1.38, with every step in one transient at a 2 MHz clock. In the clean-clone run the
-bench passed its 20-minute limit at every corner, so no figure at slow or fast has been
-measured yet; its limit has been raised to 40 minutes.
+come from the sign-off run of the glitch bench in a clean clone's ``.ci/run``, without mismatch,
+on the state of the design notes' section 1.39 (that run failed on the transfer bench alone,
+which the glitch bench does not use). Each figure is the worst of the steps run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -665,32 +663,32 @@ measured yet; its limit has been raised to 40 minutes.
    * - Excursion at VOUT, steps that change the ISB code (glitch_isb_excursion)
      - 5 mV max
      - 0.68 mV
-     - not run
-     - not run
+     - 0.73 mV
+     - 0.72 mV
      - extracted
    * - Glitch area at VOUT, same steps (glitch_isb_area)
      - 1 nV s max
-     - 0.031 nV s
-     - not run
-     - not run
+     - 0.035 nV s
+     - 0.035 nV s
+     - 0.038 nV s
      - extracted
    * - Excursion at VOUT, steps across a segment
      - reported
-     - 59.6 mV
-     - not run
-     - not run
+     - 57.7 mV
+     - 55.5 mV
+     - 53.8 mV
      - extracted
    * - Glitch area at VOUT, steps across a segment
      - reported
-     - 10.0 nV s
-     - not run
-     - not run
+     - 9.3 nV s
+     - 9.5 nV s
+     - 8.8 nV s
      - extracted
    * - VREF pin excursion behind 100 Ohm, steps across a segment (glitch_vref)
      - 5 mV max
-     - 0.94 mV
-     - not run
-     - not run
+     - 0.69 mV
+     - 0.54 mV
+     - 0.90 mV
      - extracted
 
 Where codes change while a sensor reads out, the quiet map is recommended: its 7 segment changes
