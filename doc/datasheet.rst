@@ -316,7 +316,10 @@ block took part.
 In the clean-clone run the whole-macro transfer at tt and fast and the step bench at tt passed
 their time limits, because their sweeps of operating points needed gmin stepping at many points
 (design notes, 1.38). The cause was the kit-cell bench drivers in those sweeps, which now hold the
-macro inputs at the decoder's levels (1.39); that state has not been run whole yet. Their typical figures above come from
+macro inputs at the decoder's levels (1.39). In the clean-clone run of that state the step and
+agreement benches finished at every corner and the transfer met its row at slow (gap 0.7048 LSB),
+but at tt and fast the sweep of the codes from 0 failed at a point near the output floor, so the
+transfer is unmeasured there in that run. Their typical figures above come from
 the full run before it, on the same analog path with kit buffers as bench drivers and an enable
 device in series with each shifter's pull-down: a transfer gap of 0.703 LSB at tt and 0.702 LSB at
 fast, and a step that settles in 2.19 us rising and 1.88 us falling with 0.23 mV of overshoot.
