@@ -317,7 +317,8 @@ In the clean-clone run the whole-macro transfer at tt and fast and the step benc
 their time limits, because their sweeps of operating points needed gmin stepping at many points
 (design notes, 1.38). The cause was the kit-cell bench drivers in those sweeps, which now hold the
 macro inputs at the decoder's levels (1.39). In the clean-clone run of that state the step and
-agreement benches finished at every corner and the transfer met its row at slow (gap 0.7048 LSB),
+agreement benches finished at every corner and the transfer met its row at slow (gap 0.7048 LSB,
+schematic blocks with the extracted array),
 but at tt and fast the sweep of the codes from 0 failed at a point near the output floor, so the
 transfer is unmeasured there in that run. Their typical figures above come from
 the full run before it, on the same analog path with kit buffers as bench drivers and an enable

@@ -440,19 +440,20 @@ The range from code 0 needed it at 15 points, and at one point dynamic gmin step
 stepping and source stepping all failed and ngspice fell back to a transient operating point,
 which the bench refuses, so the row was not measured in that run. The same range swept from
 code 511 down to code 0 needed gmin stepping at 10 points and no fallback, in 6.6 minutes, and
-its levels agree with the upward sweep's to 3.3 uV. Each sweep of operating points now runs from
-its last code to its first. In the clean-clone run that followed, the transfer at tt met its row
-with the same levels as the run with kit buffers of 1.38 (within 0.2 nV), but at fast the range
-from code 0 reached a point near the floor where gmin stepping, source stepping and the transient
+its levels agree with the upward sweep's to 3.3 uV (both runs schematic blocks with the extracted
+array, as signoff builds them). The levels of that signoff sim run equal those of the run with
+kit buffers of 1.38 to 0.2 nV. Each sweep of operating points now runs from its last code to its
+first. In a clean-clone run of that state, stopped before its end, the transfer met its row at tt
+(gap 0.7027 LSB), but at fast the range from code 0 reached a point near the floor where gmin stepping, source stepping and the transient
 operating point all failed. A range whose downward sweep fails is now swept upward as well, and
 only both failing fails the bench. The sweep sources reach the macro inputs through 2 kOhm, the
 output impedance of a kit gate, as the specification asks of every bench's sources; in sweeps at
 fast from code 24 down to 0 (gmin stepping at 7 points either way) and from 615 down to 600 (none
 besides the first point) the resistors changed nothing.
 
-The clean-clone run of that state is still not green. The transfer met its row at slow (gap
-0.7048 LSB) and its three upper ranges converged at every corner with gmin stepping at one or
-two points each, but the range from code 0 failed both ways at tt and at fast: each sweep
+The clean-clone run of that state (``.ci/run``, whole, empty HOME) is still not green. The transfer
+met its row at slow (gap 0.7048 LSB, schematic blocks with the extracted array) and its three
+upper ranges converged at every corner with gmin stepping at one or two points each, but the range from code 0 failed both ways at tt and at fast: each sweep
 reached a point near the floor where ngspice fell back to a transient operating point, which
 failed or which the bench refuses. Which point it is depends on the path (at tt the same range
 had passed downward without the resistors), so the floor itself, where the output stage leaves
