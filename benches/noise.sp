@@ -22,41 +22,75 @@ rbias ibias 0 10meg
 
 * ------------------------------------------------------------ decoder outputs
 * raw code 0x408 (segment 4, taps 0 and 1, group 3 on CB), held by the
-* decoder's registers; the complement drives kit inverters on DVDD
-vdrive0  drive0  0 {dvdd}
-vdrive1  drive1  0 {dvdd}
-vdrive2  drive2  0 {dvdd}
-vdrive3  drive3  0 {dvdd}
-vdrive4  drive4  0 0
-vdrive5  drive5  0 {dvdd}
-vdrive6  drive6  0 {dvdd}
-vdrive7  drive7  0 {dvdd}
-vdrive8  drive8  0 0
-vdrive9  drive9  0 0
-vdrive10 drive10 0 {dvdd}
-vdrive11 drive11 0 {dvdd}
-vdrive12 drive12 0 {dvdd}
-vdrive13 drive13 0 {dvdd}
-vdrive14 drive14 0 {dvdd}
-vdrive15 drive15 0 {dvdd}
-vdrive16 drive16 0 {dvdd}
-vdrive17 drive17 0 {dvdd}
-vdrive18 drive18 0 {dvdd}
-vdrive19 drive19 0 {dvdd}
-vdrive20 drive20 0 {dvdd}
-vdrive21 drive21 0 {dvdd}
-vdrive22 drive22 0 {dvdd}
-vdrive23 drive23 0 {dvdd}
-vdrive24 drive24 0 {dvdd}
-vdrive25 drive25 0 {dvdd}
-vdrive26 drive26 0 {dvdd}
-vdrive27 drive27 0 {dvdd}
-vdrive28 drive28 0 0
-vdrive29 drive29 0 {dvdd}
-.include $ROOT/benches/drivers.inc
+* decoder's registers, each through 2 kOhm, a kit gate's output. Kit
+* inverters here made the operating point fall back to a transient one
+* at tt (design notes, 1.40).
+vdrive0  drive0  0 0
+rdrive0  drive0  msb0 2k
+vdrive1  drive1  0 0
+rdrive1  drive1  msb1 2k
+vdrive2  drive2  0 0
+rdrive2  drive2  msb2 2k
+vdrive3  drive3  0 0
+rdrive3  drive3  msb3 2k
+vdrive4  drive4  0 {dvdd}
+rdrive4  drive4  msb4 2k
+vdrive5  drive5  0 0
+rdrive5  drive5  msb5 2k
+vdrive6  drive6  0 0
+rdrive6  drive6  msb6 2k
+vdrive7  drive7  0 0
+rdrive7  drive7  msb7 2k
+vdrive8  drive8  0 {dvdd}
+rdrive8  drive8  tap0 2k
+vdrive9  drive9  0 {dvdd}
+rdrive9  drive9  tap1 2k
+vdrive10 drive10 0 0
+rdrive10 drive10 tap2 2k
+vdrive11 drive11 0 0
+rdrive11 drive11 tap3 2k
+vdrive12 drive12 0 0
+rdrive12 drive12 tap4 2k
+vdrive13 drive13 0 0
+rdrive13 drive13 tap5 2k
+vdrive14 drive14 0 0
+rdrive14 drive14 tap6 2k
+vdrive15 drive15 0 0
+rdrive15 drive15 tap7 2k
+vdrive16 drive16 0 0
+rdrive16 drive16 tap8 2k
+vdrive17 drive17 0 0
+rdrive17 drive17 tap9 2k
+vdrive18 drive18 0 0
+rdrive18 drive18 tap10 2k
+vdrive19 drive19 0 0
+rdrive19 drive19 tap11 2k
+vdrive20 drive20 0 0
+rdrive20 drive20 tap12 2k
+vdrive21 drive21 0 0
+rdrive21 drive21 tap13 2k
+vdrive22 drive22 0 0
+rdrive22 drive22 tap14 2k
+vdrive23 drive23 0 0
+rdrive23 drive23 tap15 2k
+vdrive24 drive24 0 0
+rdrive24 drive24 tap16 2k
+vdrive25 drive25 0 0
+rdrive25 drive25 lsb0 2k
+vdrive26 drive26 0 0
+rdrive26 drive26 lsb1 2k
+vdrive27 drive27 0 0
+rdrive27 drive27 lsb2 2k
+vdrive28 drive28 0 {dvdd}
+rdrive28 drive28 lsb3 2k
+vdrive29 drive29 0 0
+rdrive29 drive29 lsbf 2k
 
 * No KLU: it breaks .noise
 .option method=gear reltol=1e-4
+* Nodes behind open switches hold only by junction leakage; 100 TOhm to
+* AVSS at every node lets Newton settle them (design notes, 1.40).
+.option rshunt=1e14
 * Starting guesses for the off detector and the VREF switch: without them
 * the first operating point can fail its gmin and source stepping.
 .nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5

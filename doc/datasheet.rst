@@ -522,8 +522,9 @@ signoff/pelta.toml``, bench noise).
      - 76.5 nV/rtHz
      - extracted
 
-The operating point of the noise run at tt converged only through ngspice's transient fallback
-in this run (design notes, 1.38), so its figures carry that caveat.
+The noise bench's operating point converges by gmin stepping at every corner since its inputs
+are held at the decoder's levels through 2 kOhm (design notes, 1.40). An earlier run at tt, whose
+operating point had fallen back to a transient one, gave the same figures to the digits above.
 
 The flicker noise of the buffer's folding current sources dominates. The array's rppd units make
 20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).

@@ -465,6 +465,65 @@ points need gmin stepping, whatever the drivers, and decks whose .nodeset named 
 substitute block had turned into a source ended in a syntax error that a quick count of gmin
 notes read as a fast run. Each comparison above was checked for its output file.
 
+1.40 Newton iterations of the DC sweeps
+---------------------------------------
+
+The floor left open in 1.39, and the time the sweeps take, come from two things: the shifters'
+latches and nodes that hold only by junction leakage. ngspice's own counts (``rusage``) on decks
+of the schematic blocks with the extracted array:
+
+- At tt, a sweep that alternates codes 600 and 601, whose words differ in one shifter input,
+  took 47 Newton iterations a point, against 2 a point when the code stays. A single
+  pelta_levelshift in a deck of its own took 45 a flip, and one HV inverter 9.5: the latch's flip
+  is what Newton pays for, about 7 ms an iteration, four fifths of it in loading the PSP devices.
+- Nodes behind open switches (the unselected taps and segments, the interpolator's idle inputs)
+  hold only by leakage. With 1 TOhm from every node to AVSS (``.option rshunt=1e12``, as the step
+  and power transients have), the same flip took 18 iterations at tt. At slow, though, that
+  shunt drew 1.5 nA from the n-well node vw, on which every well and PSP bulk node of the switches
+  hangs, and lowered it by 147 uV through its 100 kOhm; VOUT at code 1905 fell by 16 uV (0.009
+  LSB), and alternating codes 1905 and 1906 needed gmin stepping at 8 of 16 points. The sweeps
+  now take 100 TOhm (``rshunt=1e14``): vw moves by 1.5 uV, levels by at most 0.0001 LSB against
+  no shunt (codes 1792 to 1919, slow), and the iterations are those without a shunt (7994
+  against 7768 on those codes at slow).
+- The order: the decoder's words change 1.8 bits a step in code order. Each sweep now takes next
+  the code whose word differs least, with a changed MSB bit counted twice (a segment change moves
+  the whole ISB string; in a first order that hopped between segments 2 and 3, such points needed
+  gmin stepping at fast). That is 1.1 bits a step and one segment change in 512 codes; without
+  the shunt and the MSB weight, the order alone took 16% fewer iterations on codes 512 to 767 at
+  tt.
+- A larger DC iteration limit (``itl2`` 200 or 500) did not help: the points that need gmin
+  stepping do not converge by plain Newton within 500 iterations.
+
+The floor converges with either shunt. Codes 0 to 127 in the new order, without a shunt, fell
+back to a transient operating point at 6 points at tt; with 100 TOhm they needed dynamic gmin
+stepping at 13 (tt), 10 (slow) and 9 (fast) points and fell back at none. At code 0 the levels
+are 0.11 mV (tt), 0.07 mV (slow) and 0.19 mV (fast), as design review R5 expects; 1 TOhm gives
+the same to 0.0001 LSB. A transient that holds codes 31 down to 0 for 3 us each gives the same
+levels to 1 uV from code 3 up; below, the output approaches the floor slowly and still moves 0.016
+LSB in the last 0.3 us of the 3 us.
+
+With 1 TOhm and the new order, the transfer bench (``signoff sim``, schematic blocks with the
+extracted array) gave gap 0.7027 LSB at tt and 0.7016 LSB at fast, the figures of the earlier
+runs, in 4.2 and 3.7 minutes. With 100 TOhm it gave 0.7027 LSB at tt in 4.4 minutes and 0.7048
+LSB at slow in 10.8 minutes; at slow the range of codes 1536 to 2047 needed gmin stepping at 27
+points and took 10.7 minutes, the other ranges 4 to 6.
+
+The noise bench drove the macro inputs through the kit inverters of benches/drivers.inc, and its
+operating point at tt fell back to a transient one, which signoff noted and the datasheet carried
+as a caveat. It now holds the inputs at the decoder's levels through 2 kOhm, with the 100 TOhm
+shunt; at tt the operating point converges by gmin stepping and the run takes 43 s instead of
+about 9 minutes, with the same figures (98.3 uV rms, 68.8 nV/rtHz at 10 kHz).
+
+The benches of the top level (glitch, modes and supplies) spend most of their time at the
+decoder's clock edges. Their charge tolerance was a hundredth of ngspice's default; a tenth of it
+took 4219 time points against 6570 (and 1500 rejected against 2431) in the first glitch range at
+tt, 599 s against 873 s, with the same figures to 0.005 mV and 0.0001 nV s on the ISB steps and
+0.04 mV on the boundary steps. The default itself stopped with "timestep too small" in a
+flip-flop at the first load.
+
+The step bench's two transients (the full-scale step and the supply ramp) and the supplies bench's
+two cases now run at once, one thread each, as the sweeps already did.
+
 2. Recorded runs
 ================
 

@@ -46,6 +46,44 @@ def read_table(path):
     return rows, reset
 
 
+def word(bits):
+    """A control word's bits as one integer, bit 0 first."""
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def sweep_order(table, codes, start=None):
+    """CODES in the order a DC sweep takes them: from START (default the
+    highest), each next code the one left whose word differs least, the
+    nearest in code on a tie. A changed MSB bit counts twice.
+
+    Each changed bit flips a latch in a level shifter, and every point that
+    flips any costs ngspice tens of Newton iterations, so a sweep that
+    changes one bit where it can runs faster than one in code order. A
+    change of segment moves the whole ISB string, and points reached that
+    way needed gmin stepping most often (design notes, 1.40).
+    """
+    left = sorted(set(codes))
+    if not left:
+        raise ValueError("no codes to sweep")
+    current = left[-1] if start is None else start
+    if current not in left:
+        raise ValueError(f"start code {current} is not among the codes")
+    words = {code: word(table[code]) for code in left}
+    msb = word([1 if bit in MSB_BITS else 0 for bit in range(WIDTH)])
+
+    def cost(change):
+        return bin(change).count("1") + bin(change & msb).count("1")
+
+    order = [current]
+    left.remove(current)
+    while left:
+        here = words[current]
+        current = min(left, key=lambda code: (cost(words[code] ^ here), abs(code - current), code))
+        order.append(current)
+        left.remove(current)
+    return order
+
+
 def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
     """B-sources that hold each decoder output at its level for the point of a
     DC sweep of node SWEEP, which steps 0, 1, 2 ... through CODES in turn.
@@ -75,7 +113,7 @@ def sweep_sources(table, codes, dvdd="dvdd", sweep="code"):
 
 def word_params(table):
     """.csparam lines that give a bench's control section each code's word."""
-    return [f".csparam word_{code} = {sum(bit << index for index, bit in enumerate(table[code]))}" for code in range(CODES)]
+    return [f".csparam word_{code} = {word(table[code])}" for code in range(CODES)]
 
 
 def write_words(table_path, output):

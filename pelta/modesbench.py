@@ -8,6 +8,7 @@ point, which can leave a latch metastable.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -126,8 +127,12 @@ def main(case):
     if case == "pd":
         power_down(folder, environment, vdd, dvdd)
     elif case == "supplies":
-        avdd_first(folder, environment, vdd, dvdd)
-        dvdd_first(folder, environment, dvdd)
+        # two transients at once, one thread each
+        with ThreadPoolExecutor(2) as pool:
+            first = pool.submit(avdd_first, folder, environment, vdd, dvdd)
+            second = pool.submit(dvdd_first, folder, environment, dvdd)
+            first.result()
+            second.result()
     else:
         raise ValueError(f"no case {case!r}: pd or supplies")
 

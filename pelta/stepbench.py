@@ -48,6 +48,12 @@ rbias ibias 0 10meg
 # node lets it converge and takes picoamperes.
 FLOATING = ".option rshunt=1e12"
 
+# Nodes behind open switches hold only by junction leakage in the DC sweeps.
+# 0.1 pA/V from every node to AVSS lets Newton settle them near the floor;
+# 1 pA/V, as FLOATING, drew 1.5 nA from the n-well node and slowed the
+# sweep at slow (design notes, 1.40).
+SWEEP_SHUNT = ".option rshunt=1e14"
+
 
 def nodesets(prefix="xcore"):
     """Starting guesses for the off detector and the VREF switch of the macro
@@ -98,7 +104,8 @@ def sweep_levels(folder, name, environment, table, order):
     """VOUT at the operating point of each code, from one DC sweep that steps
     through the codes of ORDER in turn."""
     # Operating points at reltol 1e-3 can land 0.2 LSB off at -40 C
-    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", nodesets(), *decode.sweep_sources(table, order), ".control",
+    body = ["vavdd avdd 0 {vdd}", "vcode code 0 0", ".option reltol=1e-6", SWEEP_SHUNT, nodesets(),
+            *decode.sweep_sources(table, order), ".control",
             f"dc vcode 0 {len(order) - 1} 1", f"wrdata {name}.dat v(vout)", ".endc"]
     run(folder, name, deck("* operating points of the whole macro", body, environment, drivers=False))
     sweep, (levels,) = read_wrdata(folder / f"{name}.dat", 1)
@@ -108,13 +115,15 @@ def sweep_levels(folder, name, environment, table, order):
 
 
 def operating_levels(folder, environment, table, codes):
-    """VOUT at the operating point of each of CODES, from one DC sweep from
-    the last code to the first, or, where ngspice fails on that one, from one
-    from the first to the last. Near the floor, where the output stage leaves
-    regulation, a point can defeat every operating-point method when reached
-    from one side (design notes, 1.39); both fails is a failure."""
+    """VOUT at the operating point of each of CODES, from one DC sweep in
+    decode.sweep_order from the highest code, or, where ngspice fails on
+    that one, from one in that order from the lowest. Near the floor, where
+    the output stage leaves regulation, a point can be hard to reach from
+    one side (design notes, 1.39 and 1.40); both failing is a failure."""
     failures = []
-    for name, order in (("levels", list(codes)[::-1]), ("levels_up", list(codes))):
+    codes = list(codes)
+    for name, start in (("levels", max(codes)), ("levels_up", min(codes))):
+        order = decode.sweep_order(table, codes, start)
         try:
             return sweep_levels(folder, name, environment, table, order)
         except RuntimeError as error:
@@ -198,9 +207,15 @@ def main():
     print(f"code_low = {low}\ncode_high = {high}")
     print(f"level_low_v = {levels[low]:.6f}\nlevel_high_v = {levels[high]:.6f}")
 
-    # Full-scale step up and down
+    # Full-scale step up and down, and the supply ramp with the end code
+    # loaded, as two transients at once, one thread each
     loads = [(START_EDGE, low), (RISE_EDGE, high), (FALL_EDGE, low)]
-    time, (vout, clock, load, _) = transient(folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}", [nodesets(), FLOATING])
+    ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
+    with ThreadPoolExecutor(2) as pool:
+        stepping = pool.submit(transient, folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}", [nodesets(), FLOATING])
+        ramping = pool.submit(transient, folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp, [FLOATING])
+        time, (vout, clock, load, _) = stepping.result()
+        ramp_time, (ramp_vout, _, _, _) = ramping.result()
     expected = [("rise", levels[low], levels[high]), ("fall", levels[high], levels[low])]
     figures, worst = step_figures(time, vout, clock, load, dvdd / 2, expected, STEP_STOP)
     for name, step, window, settle, _, past in figures:
@@ -209,10 +224,7 @@ def main():
         print(f"overshoot_{name}_mv = {past * 1e3:.4f}\novershoot_mv = {past * 1e3:.4f}")
     print(f"level_error_lsb = {worst:.4f}")
 
-    # Supply ramp with the end code loaded
-    ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
-    time, (vout, _, _, _) = transient(folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp, [FLOATING])
-    reach, final = settling.settle_time(time, vout, 0.0, RAMP_STOP)
+    reach, final = settling.settle_time(ramp_time, ramp_vout, 0.0, RAMP_STOP)
     print(f"startup_us = {reach * 1e6:.4f}\nstartup_error_lsb = {abs(final - levels[high]) / lsb:.4f}")
 
 

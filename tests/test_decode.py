@@ -89,6 +89,56 @@ def test_sweep_source_steps_between_points():
     assert sum(line.startswith("rdrive") for line in lines) == decode.WIDTH
 
 
+def bits(value):
+    return tuple((value >> bit) & 1 for bit in range(decode.WIDTH))
+
+
+def test_sweep_order_takes_the_fewest_changed_bits_next():
+    # words 0b0000, 0b0011, 0b0111 and 0b1000 for codes 0 to 3
+    table = {0: bits(0b0000), 1: bits(0b0011), 2: bits(0b0111), 3: bits(0b1000)}
+    # from 3: 0 differs in one bit, then 1 in two and 2 in one
+    assert decode.sweep_order(table, [0, 1, 2, 3]) == [3, 0, 1, 2]
+    assert decode.sweep_order(table, [3, 2, 1, 0]) == [3, 0, 1, 2]
+    # from 0: 3 differs in one bit and 1 in two, so 3 comes first
+    assert decode.sweep_order(table, [0, 1, 2, 3], start=0) == [0, 3, 1, 2]
+
+
+def test_sweep_order_breaks_ties_by_the_nearest_code():
+    table = {5: bits(0b01), 6: bits(0b00), 9: bits(0b11), 2: bits(0b11)}
+    # from 6 both 2 and 9 differ in two bits after 5; 5 first, then 2 or 9
+    assert decode.sweep_order(table, [2, 5, 6, 9], start=6) == [6, 5, 2, 9]
+    # from 5 codes 6 and 9 each differ in one bit; 6 is nearer
+    assert decode.sweep_order(table, [9, 6, 5, 2], start=5) == [5, 6, 9, 2]
+
+
+def test_sweep_order_weighs_a_segment_change_twice():
+    msb0, msb1 = 1 << 0, 1 << 1
+    taps = (1 << 8) | (1 << 9) | (1 << 10)
+    # from code 0, code 1 changes the segment (two MSB bits, weight four)
+    # and code 2 three tap bits (weight three)
+    table = {0: bits(msb0), 1: bits(msb1), 2: bits(msb0 | taps)}
+    assert decode.sweep_order(table, [0, 1, 2], start=0) == [0, 2, 1]
+
+
+def test_sweep_order_of_the_decoder_table_changes_fewer_bits():
+    table = {code: bits(word(code)) for code in range(2048)}
+    codes = list(range(512))
+    order = decode.sweep_order(table, codes)
+    assert sorted(order) == codes and order[0] == 511
+    changed = lambda sequence: sum(bin(word(a) ^ word(b)).count("1") for a, b in zip(sequence, sequence[1:]))
+    assert changed(order) < 0.7 * changed(codes[::-1])
+
+
+def test_sweep_order_without_codes_or_with_a_foreign_start_fails():
+    table = {0: bits(0), 1: bits(1)}
+    with pytest.raises(ValueError, match="no codes"):
+        decode.sweep_order(table, [])
+    with pytest.raises(ValueError, match="start code 7"):
+        decode.sweep_order(table, [0, 1], start=7)
+    with pytest.raises(KeyError):
+        decode.sweep_order(table, [0, 1, 2])
+
+
 def test_inputs_follow_decoder_bit_order():
     assert decode.INPUTS[0] == "msb0" and decode.INPUTS[8] == "tap0"
     assert decode.INPUTS[25] == "lsb0" and decode.INPUTS[29] == "lsbf"

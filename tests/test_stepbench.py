@@ -95,7 +95,12 @@ def test_nearest_code_in_both_orders():
     assert nearest_code(levels, [12, 11, 10], 0.1018) == 11
 
 
-def test_levels_come_from_the_downward_sweep_first(monkeypatch, tmp_path):
+# Control words of codes 0 to 8 as a binary count: codes 4 and 5 differ in
+# one bit, 3 and 4 in three
+COUNT = {code: tuple((code >> bit) & 1 for bit in range(30)) for code in range(9)}
+
+
+def test_levels_come_from_the_sweep_from_the_highest_code_first(monkeypatch, tmp_path):
     seen = []
 
     def sweep(folder, name, environment, table, order):
@@ -103,7 +108,7 @@ def test_levels_come_from_the_downward_sweep_first(monkeypatch, tmp_path):
         return {code: float(code) for code in order}
 
     monkeypatch.setattr(stepbench, "sweep_levels", sweep)
-    levels = stepbench.operating_levels(tmp_path, {}, {}, [3, 4, 5])
+    levels = stepbench.operating_levels(tmp_path, {}, COUNT, [3, 4, 5])
     assert seen == [("levels", [5, 4, 3])]
     assert levels == {3: 3.0, 4: 4.0, 5: 5.0}
 
@@ -118,8 +123,23 @@ def test_upward_sweep_stands_in_where_the_downward_one_fails(monkeypatch, tmp_pa
         return {code: 1.0 for code in order}
 
     monkeypatch.setattr(stepbench, "sweep_levels", sweep)
-    assert stepbench.operating_levels(tmp_path, {}, {}, [7, 8]) == {7: 1.0, 8: 1.0}
+    assert stepbench.operating_levels(tmp_path, {}, COUNT, [7, 8]) == {7: 1.0, 8: 1.0}
     assert seen == ["levels", "levels_up"]
+
+
+def test_upward_sweep_starts_from_the_lowest_code(monkeypatch, tmp_path):
+    seen = []
+
+    def sweep(folder, name, environment, table, order):
+        seen.append((name, order))
+        if name == "levels":
+            raise RuntimeError("levels: ngspice failed")
+        return {code: 1.0 for code in order}
+
+    monkeypatch.setattr(stepbench, "sweep_levels", sweep)
+    stepbench.operating_levels(tmp_path, {}, COUNT, [3, 4, 5])
+    # from 5: 4 differs in one bit, then 3 in three; from 3: 5 in two, 4 in three
+    assert seen == [("levels", [5, 4, 3]), ("levels_up", [3, 5, 4])]
 
 
 def test_both_sweeps_failing_is_a_failure(monkeypatch, tmp_path):
@@ -128,4 +148,4 @@ def test_both_sweeps_failing_is_a_failure(monkeypatch, tmp_path):
 
     monkeypatch.setattr(stepbench, "sweep_levels", sweep)
     with pytest.raises(RuntimeError, match="levels: ngspice failed; levels_up: ngspice failed"):
-        stepbench.operating_levels(tmp_path, {}, {}, [1, 2])
+        stepbench.operating_levels(tmp_path, {}, COUNT, [1, 2])
