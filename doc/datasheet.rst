@@ -254,7 +254,7 @@ block took part.
      - extracted
    * - Largest gap, whole macro over all 2048 codes (function)
      - 0.85 LSB max
-     - 0.703 LSB (see below)
+     - 0.703 LSB
      - 0.705 LSB
      - slow
      - extracted
@@ -284,13 +284,13 @@ block took part.
      - schematic
    * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
      - 5 us max
-     - 2.19 us (see below)
+     - 2.19 us
      - 2.40 us
      - slow, rising
      - extracted
    * - Excursion past the final level after the step (step_overshoot)
      - 5 mV max
-     - 0.23 mV (see below)
+     - 0.23 mV
      - 0.24 mV
      - fast, rising
      - extracted
@@ -313,17 +313,13 @@ block took part.
      - sample 10 of 10
      - schematic
 
-In the clean-clone run the whole-macro transfer at tt and fast and the step bench at tt passed
-their time limits, because their sweeps of operating points needed gmin stepping at many points
-(design notes, 1.38). The cause was the kit-cell bench drivers in those sweeps, which now hold the
-macro inputs at the decoder's levels (1.39). In the clean-clone run of that state the step and
-agreement benches finished at every corner and the transfer met its row at slow (gap 0.7048 LSB,
-schematic blocks with the extracted array),
-but at tt and fast the sweep of the codes from 0 failed at a point near the output floor, so the
-transfer is unmeasured there in that run. Their typical figures above come from
-the full run before it, on the same analog path with kit buffers as bench drivers and an enable
-device in series with each shifter's pull-down: a transfer gap of 0.703 LSB at tt and 0.702 LSB at
-fast, and a step that settles in 2.19 us rising and 1.88 us falling with 0.23 mV of overshoot.
+The transfer and step figures come from the clean-clone run of ``.ci/run`` on the state of the
+design notes' section 1.40, which ended SIGNOFF PASS on both configurations: transfer gap 0.7027
+LSB at tt, 0.7048 LSB at slow and 0.7016 LSB at fast; the step settles in 2.19 us rising and 1.88
+us falling at tt with 0.23 mV of overshoot. The sweeps of operating points hold the macro inputs
+at the decoder's levels through 2 kOhm, take the codes in the order of fewest changed shifter
+inputs and put 100 TOhm from every node to AVSS (design notes, 1.39 and 1.40). At code 0 the
+output sits at 0.11 mV (tt), 0.07 mV (slow) and 0.19 mV (fast) above AVSS.
 
 The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
 233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance.
@@ -495,8 +491,9 @@ end points take out.
 
 The output noise is an estimate from .noise, since ngspice has no noise in transient. The noise
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
-output noise from 1 Hz to the closed-loop bandwidth, without mismatch (``signoff run
-signoff/pelta.toml``, bench noise).
+output noise from 1 Hz to the closed-loop bandwidth, without mismatch (bench noise of ``signoff
+run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
+section 1.40).
 
 .. list-table::
    :header-rows: 1
@@ -580,7 +577,8 @@ DVDD is up. The supplies may come up and go down in any order, as the table belo
        leakage
 
 The figures below come from the modes and supplies benches of ``signoff run
-signoff/pelta.toml`` in a clean-clone run of ``.ci/run``, which run the top level pelta with its gate decoder and the extracted array
+signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
+section 1.40, which run the top level pelta with its gate decoder and the extracted array
 at each corner without mismatch. The power-down case loads raw code 1994 (about 1.9 V), whose
 output has the longest slew from AVSS, sets PD high for 4 us with the IBIAS sink running and
 reads the idle currents over its last 1.9 us, which still fall slowly as the bias lines settle
@@ -651,9 +649,9 @@ the highest node resistance. The clock ran at
 4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
 excursion is the largest distance of VOUT outside the band between its settled levels before
 and after the step, and the glitch area is that distance integrated over the step. The figures
-come from the sign-off run of the glitch bench in a clean clone's ``.ci/run``, without mismatch,
-on the state of the design notes' section 1.39 (that run failed on the transfer bench alone,
-which the glitch bench does not use). Each figure is the worst of the steps run at that corner.
+come from the sign-off run of the glitch bench in the clean-clone run of ``.ci/run`` on the
+state of the design notes' section 1.40, without mismatch. Each figure is the worst of the steps
+run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -668,8 +666,8 @@ which the glitch bench does not use). Each figure is the worst of the steps run 
    * - Excursion at VOUT, steps that change the ISB code (glitch_isb_excursion)
      - 5 mV max
      - 0.68 mV
-     - 0.73 mV
      - 0.72 mV
+     - 0.71 mV
      - extracted
    * - Glitch area at VOUT, same steps (glitch_isb_area)
      - 1 nV s max
@@ -679,9 +677,9 @@ which the glitch bench does not use). Each figure is the worst of the steps run 
      - extracted
    * - Excursion at VOUT, steps across a segment
      - reported
-     - 57.7 mV
-     - 55.5 mV
-     - 53.8 mV
+     - 57.9 mV
+     - 55.4 mV
+     - 54.2 mV
      - extracted
    * - Glitch area at VOUT, steps across a segment
      - reported

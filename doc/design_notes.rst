@@ -415,7 +415,7 @@ operating-point sweep. They give the same figures as the single sweeps (transfer
 at slow, agreement 0.00311 LSB at fast).
 
 1.39 Kit-cell drivers in the DC sweeps
--------------------------------------
+--------------------------------------
 
 The cause left open in 1.38 is found. Runs of 16 codes of the schematic macro (codes 600 to 615,
 where the output is in its range, and codes 40 to 55) compared bench drivers and shifter forms:
@@ -496,8 +496,8 @@ of the schematic blocks with the extracted array:
 
 The floor converges with either shunt. Codes 0 to 127 in the new order, without a shunt, fell
 back to a transient operating point at 6 points at tt; with 100 TOhm they needed dynamic gmin
-stepping at 13 (tt), 10 (slow) and 9 (fast) points and fell back at none. At code 0 the levels
-are 0.11 mV (tt), 0.07 mV (slow) and 0.19 mV (fast), as design review R5 expects; 1 TOhm gives
+stepping at 12 (tt), 9 (slow) and 8 (fast) points besides the first and fell back at none. At code 0 the levels
+are 0.11 mV (tt), 0.07 mV (slow) and 0.19 mV (fast), as design review R5 expects; 10 TOhm gives
 the same to 0.0001 LSB. A transient that holds codes 31 down to 0 for 3 us each gives the same
 levels to 1 uV from code 3 up; below, the output approaches the floor slowly and still moves 0.016
 LSB in the last 0.3 us of the 3 us.
@@ -505,8 +505,8 @@ LSB in the last 0.3 us of the 3 us.
 With 1 TOhm and the new order, the transfer bench (``signoff sim``, schematic blocks with the
 extracted array) gave gap 0.7027 LSB at tt and 0.7016 LSB at fast, the figures of the earlier
 runs, in 4.2 and 3.7 minutes. With 100 TOhm it gave 0.7027 LSB at tt in 4.4 minutes and 0.7048
-LSB at slow in 10.8 minutes; at slow the range of codes 1536 to 2047 needed gmin stepping at 27
-points and took 10.7 minutes, the other ranges 4 to 6.
+LSB at slow in 10.8 minutes; at slow the range of codes 1536 to 2047 needed gmin stepping at 26
+points besides the first and took 10.7 minutes, the other ranges 4 to 6.
 
 The noise bench drove the macro inputs through the kit inverters of benches/drivers.inc, and its
 operating point at tt fell back to a transient one, which signoff noted and the datasheet carried
@@ -523,6 +523,26 @@ flip-flop at the first load.
 
 The step bench's two transients (the full-scale step and the supply ramp) and the supplies bench's
 two cases now run at once, one thread each, as the sweeps already did.
+
+The clean-clone run of this state (``.ci/run``, whole, empty HOME) is green: SIGNOFF PASS on both
+configurations, 37 of 37 rows and the 4 planted faults of the macro, 500 tests. Transfer gap
+0.7027 LSB (tt), 0.7048 LSB (slow) and 0.7016 LSB (fast); the other figures of the datasheet
+equal that run's. The step bench's level check (row step_levels) now reads 0.0062 to 0.0075 LSB
+where it read 0: its transients keep the 1 TOhm shunt, which lowers vw, and its sweep the 100
+TOhm one, so the two differ by the n-well effect above.
+
+The run took 34 minutes (2040 s), over the 25 minutes the plan gives CI on 8 cores. The macro's
+sign-off spent 27 minutes in its benches and 4.4 in the planted faults. signoff starts its runs
+in the order of the rows, the specification's first, so the glitch, modes and supplies benches
+started only after 14.6 to 18.6 minutes, and the glitch bench, the longest, ran until 27.5
+minutes. By the time the runs' logs span, the transfer took 5700 s of the 18700 s that all runs
+spent (with more runs than cores at once), the glitch 3800, the step 2200, the model 1500 and
+modes and supplies 2300 together. What is left to try: the macro-in-use rows first among the
+project's rows, so that their runs start as soon as the specification's have; the points at the
+floor (tt, fast) and at the top of the range (slow, codes above 1975, where an LSB change needed
+gmin stepping at 18 of the 68 points after the first) that still take gmin stepping; and fewer
+clock edges in the glitch bench, whose time goes to the decoder's edges (about a thousand time
+points for each code loaded).
 
 2. Recorded runs
 ================
