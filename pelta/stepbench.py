@@ -49,7 +49,7 @@ rbias ibias 0 10meg
 FLOATING = ".option rshunt=1e12"
 
 # Nodes behind open switches hold only by junction leakage in the DC sweeps.
-# 0.1 pA/V from every node to AVSS lets Newton settle them near the floor;
+# 0.01 pA/V from every node to AVSS lets Newton settle them near the floor;
 # 1 pA/V, as FLOATING, drew 1.5 nA from the n-well node and slowed the
 # sweep at slow (design notes, 1.40).
 SWEEP_SHUNT = ".option rshunt=1e14"

@@ -34,7 +34,7 @@ def deck(title, body, environment):
     # some clock edges ("timestep too small"). A node tolerance of 10 uV, a
     # current tolerance of 100 pA and a charge tolerance a tenth of the
     # default let it through; they lie far below the millivolts and
-    # nanoamperes the benches resolve. A hundredth of the default took 55%
+    # nanoamperes the benches resolve. A hundredth of the default took 56%
     # more time points for the same glitch figures (design notes, 1.40).
     options = [".option method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-15"]
     return whole_deck(title, includes, options, MACRO, body, environment)
