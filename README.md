@@ -60,6 +60,8 @@ make test     # runs the unit tests of the project's own measurements, the model
 (the model over 100 mismatch samples at each corner, about 25 minutes with `SWEEP_JOBS=5`) and
 `make tables` (the placement and routing tables of the drawn array, from their generator).
 `.ci/run` does the set-up, the sign-off and the tests on a clean clone and prints the open items.
+It took 34 minutes on 8 cores in its last clean-clone run, over the 25 minutes planned; the
+design notes (1.40) say where the time goes.
 
 The production trim is installed by `make` as the command `pelta-trim`, which works from any
 folder: `pelta-trim TRANSFER.csv MAP.hex` reads a tester's transfer of all 2048 raw codes and
