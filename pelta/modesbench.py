@@ -98,7 +98,7 @@ def avdd_first(folder, environment, vdd, dvdd):
     """AVDD, VREF and the sink come up with DVDD held at 0 V and PD low: the
     off state, every switch open. DVDD follows with the decoder in reset, and
     the VREF current with every supply up is the working value the off
-    state's is given against."""
+    state's is given against. Gives the figures' lines."""
     body = [*supplies("{vdd}", "{dvdd}", ramped=True, dvdd_ramp=DVDD_RAMP), *topbench.held_inputs(), "vpd pd 0 0"]
     time, waves = transient(folder, environment, "avdd_first", body, WORKING[1], topbench.SWITCH_NODES, 20e-9)
     ivref, working = (mean(time, -waves["i(vref)"], *window) for window in (STATE, WORKING))
@@ -106,18 +106,19 @@ def avdd_first(folder, environment, vdd, dvdd):
     count = len(topbench.ENABLES)
     gates = [waves[node][late] for node in topbench.SWITCH_NODES]
     closed = closed_switches(gates[:count], gates[count:], vdd)
-    print(f"working_iref_ua = {working * 1e6:.4f}\ndvdd_off_iref_ua = {ivref * 1e6:.5f}")
-    print(f"dvdd_off_iref_ratio = {abs(ivref) / working:.5f}\ndvdd_off_closed = {closed}")
-    print(f"dvdd_off_vout_mv = {mean(time, waves['v(vout)'], *STATE) * 1e3:.4f}")
+    return (f"working_iref_ua = {working * 1e6:.4f}\ndvdd_off_iref_ua = {ivref * 1e6:.5f}\n"
+            f"dvdd_off_iref_ratio = {abs(ivref) / working:.5f}\ndvdd_off_closed = {closed}\n"
+            f"dvdd_off_vout_mv = {mean(time, waves['v(vout)'], *STATE) * 1e3:.4f}")
 
 
 def dvdd_first(folder, environment, dvdd):
-    """VREF and DVDD come up with AVDD held at 0 V, and the decoder runs."""
+    """VREF and DVDD come up with AVDD held at 0 V, and the decoder runs.
+    Gives the figures' lines."""
     body = [*supplies("0", "{dvdd}", ramped=True), *stimulus.inputs([(1, HELD)], dvdd, gated=True), "vpd pd 0 0"]
     time, waves = transient(folder, environment, "dvdd_first", body, STATE[1], [], 20e-9)
     into = mean(time, waves["i(vavdd)"], *STATE)
-    print(f"avdd_off_ua = {abs(into) * 1e6:.5f}")
-    print(f"avdd_off_iref_ua = {mean(time, -waves['i(vref)'], *STATE) * 1e6:.5f}")
+    return (f"avdd_off_ua = {abs(into) * 1e6:.5f}\n"
+            f"avdd_off_iref_ua = {mean(time, -waves['i(vref)'], *STATE) * 1e6:.5f}")
 
 
 def main(case):
@@ -127,12 +128,13 @@ def main(case):
     if case == "pd":
         power_down(folder, environment, vdd, dvdd)
     elif case == "supplies":
-        # two transients at once, one thread each
+        # two transients at once, one thread each; the figures are printed
+        # once both have ended, so that their lines never interleave
         with ThreadPoolExecutor(2) as pool:
             first = pool.submit(avdd_first, folder, environment, vdd, dvdd)
             second = pool.submit(dvdd_first, folder, environment, dvdd)
-            first.result()
-            second.result()
+            print(first.result())
+            print(second.result())
     else:
         raise ValueError(f"no case {case!r}: pd or supplies")
 
