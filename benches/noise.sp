@@ -3,6 +3,7 @@
 * noise.sp  Output noise of the macro at mid-scale
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/pelta_core.spice
+.include $ROOT/spice/pelta_core_wires.spice
 
 * ------------------------------------------------------------ macro
 xcore vref ibias vout 0

@@ -3,6 +3,7 @@
 * power.sp  AVDD and VREF current of the whole macro
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/pelta_core.spice
+.include $ROOT/spice/pelta_core_wires.spice
 .include $ROOT/benches/drivers.inc
 .option method=gear reltol=1e-4 klu
 * The decoder's outputs are all low before reset, so every switch is open and

@@ -63,9 +63,58 @@ def nodesets(prefix="xcore"):
             f" v({prefix}.xpower.vgate)=0 v({prefix}.xpower.pdb)={{vdd}} v({prefix}.vs)=2.49 v({prefix}.vw)=2.5")
 
 
-def whole_deck(title, includes, options, macro, body, environment):
+# Estimated wire loads of the core level, named through a core placed as xcore
+WIRES = ROOT / "spice/pelta_core_wires.spice"
+
+
+CORE = ROOT / "spice/pelta_core.spice"
+
+
+def subcircuit_nets(text):
+    """(ports, inner nets) of the one subcircuit in the SPICE TEXT."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise ValueError(f"{len(heads)} subcircuits where one was expected")
+    ports = set(heads[0][2:])
+    nets = set()
+    for line in lines:
+        if line[0].lower() == "x":
+            words = [word for word in line.split() if "=" not in word]
+            nets.update(words[1:-1])
+    return ports, nets - ports
+
+
+def wire_loads(instance="xcore", core=CORE, wires=WIRES):
+    """Lines of the core's estimated wire loads for a core placed as INSTANCE.
+
+    Every load must sit on a net of the core: an inner net named through
+    xcore, or a port by its own name. ngspice would take a misspelt inner
+    net as a new node and leave the load hanging.
+    """
+    ports, inner = subcircuit_nets(Path(core).read_text())
+    text = Path(wires).read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        net = words[1]
+        name = net[len("xcore."):] if net.startswith("xcore.") else None
+        if (name is None and net not in ports) or (name is not None and name not in inner):
+            raise ValueError(f"wire load {words[0]} sits on {net}, which is no net of the core")
+    return text.replace(" xcore.", f" {instance}.")
+
+
+def whole_deck(title, includes, options, macro, body, environment, core="xcore"):
     """A deck of the whole macro: the corner's models and blocks, the kit's
-    cells, INCLUDES, the OPTIONS line, the MACRO with its loads and BODY."""
+    cells, INCLUDES, the OPTIONS line, the MACRO with its loads, the wire
+    loads of its core instance CORE and BODY."""
     kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return "\n".join([
         title,
@@ -75,6 +124,7 @@ def whole_deck(title, includes, options, macro, body, environment):
         *(f".include {path}" for path in includes),
         *options,
         macro,
+        wire_loads(core),
         *body,
         ".end",
         "",

@@ -37,7 +37,7 @@ def deck(title, body, environment):
     # nanoamperes the benches resolve. A hundredth of the default took 56%
     # more time points for the same glitch figures (design notes, 1.40).
     options = [".option method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10 chgtol=1e-15"]
-    return whole_deck(title, includes, options, MACRO, body, environment)
+    return whole_deck(title, includes, options, MACRO, body, environment, core="xmacro.xcore")
 
 
 # Supply ramp from AVSS, so that a case with a supply absent starts from an

@@ -53,74 +53,4 @@ xarray vs ca cb vl vh
 xinterp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp vw avdd avss pelta_interp
 xbuffer xp xm vout vbpc vbnc vabp vabn on off avdd avss pelta_buffer
 xbias   ibias vbp vbpc vbnc vabp vabn on off avdd avss pelta_bias
-
-* ------------------------------------------------------------ estimated wire loads
-* control lines run from the shifter row to the switches; 40 fF each
-xwire_m0   m0   avss cparasitic c=40f
-xwire_m1   m1   avss cparasitic c=40f
-xwire_m2   m2   avss cparasitic c=40f
-xwire_m3   m3   avss cparasitic c=40f
-xwire_m4   m4   avss cparasitic c=40f
-xwire_m5   m5   avss cparasitic c=40f
-xwire_m6   m6   avss cparasitic c=40f
-xwire_m7   m7   avss cparasitic c=40f
-xwire_mb0  mb0  avss cparasitic c=40f
-xwire_mb1  mb1  avss cparasitic c=40f
-xwire_mb2  mb2  avss cparasitic c=40f
-xwire_mb3  mb3  avss cparasitic c=40f
-xwire_mb4  mb4  avss cparasitic c=40f
-xwire_mb5  mb5  avss cparasitic c=40f
-xwire_mb6  mb6  avss cparasitic c=40f
-xwire_mb7  mb7  avss cparasitic c=40f
-xwire_t0   t0   avss cparasitic c=40f
-xwire_t1   t1   avss cparasitic c=40f
-xwire_t2   t2   avss cparasitic c=40f
-xwire_t3   t3   avss cparasitic c=40f
-xwire_t4   t4   avss cparasitic c=40f
-xwire_t5   t5   avss cparasitic c=40f
-xwire_t6   t6   avss cparasitic c=40f
-xwire_t7   t7   avss cparasitic c=40f
-xwire_t8   t8   avss cparasitic c=40f
-xwire_t9   t9   avss cparasitic c=40f
-xwire_t10  t10  avss cparasitic c=40f
-xwire_t11  t11  avss cparasitic c=40f
-xwire_t12  t12  avss cparasitic c=40f
-xwire_t13  t13  avss cparasitic c=40f
-xwire_t14  t14  avss cparasitic c=40f
-xwire_t15  t15  avss cparasitic c=40f
-xwire_t16  t16  avss cparasitic c=40f
-xwire_tb0  tb0  avss cparasitic c=40f
-xwire_tb1  tb1  avss cparasitic c=40f
-xwire_tb2  tb2  avss cparasitic c=40f
-xwire_tb3  tb3  avss cparasitic c=40f
-xwire_tb4  tb4  avss cparasitic c=40f
-xwire_tb5  tb5  avss cparasitic c=40f
-xwire_tb6  tb6  avss cparasitic c=40f
-xwire_tb7  tb7  avss cparasitic c=40f
-xwire_tb8  tb8  avss cparasitic c=40f
-xwire_tb9  tb9  avss cparasitic c=40f
-xwire_tb10 tb10 avss cparasitic c=40f
-xwire_tb11 tb11 avss cparasitic c=40f
-xwire_tb12 tb12 avss cparasitic c=40f
-xwire_tb13 tb13 avss cparasitic c=40f
-xwire_tb14 tb14 avss cparasitic c=40f
-xwire_tb15 tb15 avss cparasitic c=40f
-xwire_tb16 tb16 avss cparasitic c=40f
-xwire_l0   l0   avss cparasitic c=40f
-xwire_l1   l1   avss cparasitic c=40f
-xwire_l2   l2   avss cparasitic c=40f
-xwire_l3   l3   avss cparasitic c=40f
-xwire_lf   lf   avss cparasitic c=40f
-xwire_lb0  lb0  avss cparasitic c=40f
-xwire_lb1  lb1  avss cparasitic c=40f
-xwire_lb2  lb2  avss cparasitic c=40f
-xwire_lb3  lb3  avss cparasitic c=40f
-xwire_lbf  lbf  avss cparasitic c=40f
-* output and bias lines
-xwire_vout vout avss cparasitic c=100f
-xwire_vbp  vbp  avss cparasitic c=50f
-* power control lines run along the shifter row and to the wells
-xwire_on   on   avss cparasitic c=150f
-xwire_off  off  avss cparasitic c=150f
-xwire_vw   vw   avss cparasitic c=100f
 .ends pelta_core
