@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import glitch, settling, stimulus, topbench, trim
+from . import glitch, settling, stepbench, stimulus, topbench, trim
 from .trim import segment, segment_changes
 from .stepbench import run
 from .waveform import read_wrdata
@@ -67,34 +67,72 @@ def boundary_steps(code_map, boundary=BOUNDARY):
     return found
 
 
-def plan(nearest, quiet, every_kind=True):
-    """(label, raw low, raw high, boundary) of each step pair to run.
+def lsb_steps(code_map, low=512):
+    """First steps of CODE_MAP from LOW on that switch interpolator groups
+    without moving a string conductor's group count, as {kind: (code, raw,
+    raw next)}: the major carry (LSB code 7 to 8, all four binary groups
+    switch at once) with the ISB code even and odd, and a step that moves
+    one binary group alone."""
+    found = {}
+    for code in range(low, len(code_map) - 1):
+        lower, upper = code_map[code], code_map[code + 1]
+        if segment(lower) != segment(upper) or isb(lower) != isb(upper):
+            continue
+        first, second = lower & 15, upper & 15
+        if (first, second) == (7, 8):
+            found.setdefault(f"carry_{('even', 'odd')[isb(lower) & 1]}", (code, lower, upper))
+        elif bin(first ^ second).count("1") == 1:
+            found.setdefault("group", (code, lower, upper))
+    return found
 
-    The quiet map's first in-segment ISB step and its change at BOUNDARY
-    come first, then, with EVERY_KIND, its ISB step of the other kind and
-    the nearest-level map's boundary steps of the kinds the quiet map does
-    not show.
+
+def fixed_step(code_map, low=512):
+    """First ISB step of CODE_MAP from LOW on from LSB code 15 to 0, where the
+    fixed unit alone changes conductor, as (code, raw, raw next)."""
+    for code in range(low, len(code_map) - 1):
+        lower, upper = code_map[code], code_map[code + 1]
+        if segment(lower) == segment(upper) and isb(upper) == isb(lower) + 1 and (lower & 15, upper & 15) == (15, 0):
+            return code, lower, upper
+    raise ValueError("the map has no ISB step from LSB code 15 to 0")
+
+
+def plan(nearest, quiet):
+    """(label, raw low, raw high, class) of each step pair to run, where the
+    class is isb, lsb or boundary.
+
+    The first GATED pairs are the quiet map's first in-segment ISB step, its
+    ISB step that moves the fixed unit alone, its change at BOUNDARY and its
+    major carry with the ISB code even. The ISB step of the other parity,
+    the carry with the ISB code odd, a step of one binary group and the
+    nearest-level map's boundary steps of the kinds the quiet map does not
+    show follow.
     """
-    isb_pairs = [(f"isb_{name}", low, high, False) for name, (_, low, high) in sorted(isb_steps(quiet).items())]
+    isb_pairs = [(f"isb_{name}", low, high, "isb") for name, (_, low, high) in sorted(isb_steps(quiet).items())]
     quiet_change = boundary_steps(quiet)
     if len(quiet_change) != 1:
         raise ValueError(f"the quiet map changes from segment {BOUNDARY} to {BOUNDARY + 1} {len(quiet_change)} times")
     (quiet_kind, (_, low, high)), = quiet_change.items()
-    pairs = [isb_pairs[0], (f"quiet_{quiet_kind}", low, high, True)]
-    if every_kind:
-        pairs += isb_pairs[1:]
-        pairs += [(f"nearest_{name}", low, high, True) for name, (_, low, high) in sorted(boundary_steps(nearest).items())
-                  if name != quiet_kind]
+    lsb = lsb_steps(quiet)
+    missing = {"carry_even", "carry_odd", "group"} - set(lsb)
+    if missing:
+        raise ValueError(f"the map has no LSB step of kind {', '.join(sorted(missing))}")
+    _, fixed_low, fixed_high = fixed_step(quiet)
+    pairs = [isb_pairs[0], ("isb_fixed", fixed_low, fixed_high, "isb"),
+             (f"quiet_{quiet_kind}", low, high, "boundary"), ("lsb_carry_even", *lsb["carry_even"][1:], "lsb")]
+    pairs += isb_pairs[1:]
+    pairs += [("lsb_carry_odd", *lsb["carry_odd"][1:], "lsb"), ("lsb_group", *lsb["group"][1:], "lsb")]
+    pairs += [(f"nearest_{name}", low, high, "boundary") for name, (_, low, high) in sorted(boundary_steps(nearest).items())
+              if name != quiet_kind]
     return pairs
 
 
 def loads(pairs):
     """(edge, code) loads running each pair up and back, and the index in the
-    load list of each measured step as (label, direction, index, boundary)."""
+    load list of each measured step as (label, direction, index, class)."""
     sequence, steps = [], []
-    for label, low, high, boundary in pairs:
+    for label, low, high, group in pairs:
         sequence += [low, high, low]
-        steps += [(label, "rise", len(sequence) - 2, boundary), (label, "fall", len(sequence) - 1, boundary)]
+        steps += [(label, "rise", len(sequence) - 2, group), (label, "fall", len(sequence) - 1, group)]
     edges = [FIRST_EDGE + FIRST_EDGES + CODE_EDGES * (index - 1) if index else FIRST_EDGE for index in range(len(sequence))]
     return list(zip(edges, sequence)), steps
 
@@ -116,17 +154,28 @@ def checked_step(label, direction, before, after):
         raise ValueError(f"step {label} {direction} moved {moved:+.3f} LSB")
 
 
-def run_part(folder, environment, dvdd, pairs):
+def run_part(folder, environment, dvdd, pairs, gates=True):
     """Runs the steps of PAIRS in a transient of its own in FOLDER and gives
-    (label, direction, boundary, peak, area, VREF peak) of each step."""
+    (label, direction, boundary, peak, area, VREF peak) of each step. With
+    GATES the decoder is the top level's gate netlist, else its RTL in
+    Icarus behind the kit inverters of the core-level benches."""
     folder.mkdir(exist_ok=True)
     schedule, steps = loads(pairs)
-    stop = stimulus.edge_time(schedule[-1][0] + 1 + CODE_EDGES, PERIOD)
-    body = ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vref vrefsrc 0 2.5", "ibias ibias 0 2u", "vpd pd 0 0",
-            *stimulus.inputs(schedule, dvdd, PERIOD, gated=True),
-            ".control", "save v(vout) v(vref) v(clk) v(load)", f"tran 5n {stop:g} 0 20n",
-            "wrdata glitch.dat v(vout) v(vref) v(clk) v(load)", ".endc"]
-    run(folder, "glitch", topbench.deck("* code-step glitch of the whole macro", body, environment))
+    # as the deck prints it, so that the last window ends where the waveform does
+    stop = float(f"{stimulus.edge_time(schedule[-1][0] + 1 + CODE_EDGES, PERIOD):g}")
+    analysis = [".control", "save v(vout) v(vref) v(clk) v(load)", f"tran 5n {stop:g} 0 20n",
+                "wrdata glitch.dat v(vout) v(vref) v(clk) v(load)", ".endc"]
+    title = "* code-step glitch of the whole macro"
+    if gates:
+        body = ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "vref vrefsrc 0 2.5", "ibias ibias 0 2u", "vpd pd 0 0",
+                *stimulus.inputs(schedule, dvdd, PERIOD, gated=True), *analysis]
+        text = topbench.deck(title, body, environment)
+    else:
+        stepbench.link_decoder(folder)
+        body = ["vavdd avdd 0 {vdd}", stepbench.nodesets(), stepbench.FLOATING,
+                *stimulus.sources(schedule, dvdd, PERIOD, gated=True), *analysis]
+        text = stepbench.deck(title, body, environment)
+    run(folder, "glitch", text)
     time, (vout, vref, clock, load) = read_wrdata(folder / "glitch.dat", 4)
 
     updates = settling.update_edges(time, clock, load, dvdd / 2)
@@ -140,6 +189,24 @@ def run_part(folder, environment, dvdd, pairs):
     return results
 
 
+CLASSES = ("isb", "lsb", "boundary")
+# Pairs of the plan that run through the gate decoder at the typical corner
+GATED = 4
+
+
+def worst_by_class(results):
+    """{class: [excursion mV, area nV s, VREF excursion mV]}, the worst of the
+    RESULTS of each class; a class with no step fails."""
+    worst = {}
+    for _, _, group, peak, area, kick in results:
+        figures = (peak * 1e3, area * 1e9, kick * 1e3)
+        worst[group] = [max(old, new) for old, new in zip(worst.get(group, figures), figures)]
+    missing = [group for group in CLASSES if group not in worst]
+    if missing:
+        raise ValueError(f"no step of class {', '.join(missing)} was measured")
+    return worst
+
+
 def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
@@ -147,27 +214,29 @@ def main():
     nearest, quiet = trim.choose_map(NOMINAL), trim.choose_quiet_map(NOMINAL)
     print(f"nearest_boundary_codes = {segment_changes(nearest)}\nquiet_boundary_codes = {segment_changes(quiet)}")
 
-    # Every kind of step runs at the typical corner, where the boundary
-    # figures are reported, as transients of two pairs at once, one thread
-    # each and each in a folder of its own. The other corners run one ISB
-    # step and the quiet map's boundary step, which the rows judge.
-    typical = environment["SIGNOFF_CORNER"] == "tt"
-    pairs = plan(nearest, quiet, every_kind=typical)
-    parts = [pairs[start:start + 2] for start in range(0, len(pairs), 2)]
+    # The typical corner runs the first GATED pairs through the top level's
+    # gate decoder, two a transient. Every other pair, and every pair at slow
+    # and fast, runs through the decoder's RTL, three a transient: without
+    # the gates' own edges a step takes a sixth of the time, and the figures
+    # agree to 0.03 mV on ISB steps (design notes, 1.41).
+    pairs = plan(nearest, quiet)
+    gated = GATED if environment["SIGNOFF_CORNER"] == "tt" else 0
+    parts = [(pairs[start:start + 2], True) for start in range(0, gated, 2)]
+    parts += [(pairs[start:start + 3], False) for start in range(gated, len(pairs), 3)]
     with ThreadPoolExecutor(len(parts)) as pool:
-        jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part)
-                for number, part in enumerate(parts)]
+        jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part, gates)
+                for number, (part, gates) in enumerate(parts)]
         results = [step for job in jobs for step in job.result()]
 
-    worst = {True: [0.0, 0.0, 0.0], False: [0.0, 0.0, 0.0]}
-    for label, direction, boundary, peak, area, kick in results:
+    for label, direction, _, peak, area, kick in results:
         print(f"{label}_{direction}_mv = {peak * 1e3:.4f}\n{label}_{direction}_nvs = {area * 1e9:.5f}")
         print(f"{label}_{direction}_vref_mv = {kick * 1e3:.4f}")
-        worst[boundary] = [max(old, new) for old, new in zip(worst[boundary], (peak * 1e3, area * 1e9, kick * 1e3))]
-    print(f"isb_excursion_mv = {worst[False][0]:.4f}\nisb_area_nvs = {worst[False][1]:.5f}")
-    print(f"isb_vref_mv = {worst[False][2]:.4f}")
-    print(f"boundary_excursion_mv = {worst[True][0]:.4f}\nboundary_area_nvs = {worst[True][1]:.5f}")
-    print(f"vref_mv = {worst[True][2]:.4f}")
+    worst = worst_by_class(results)
+    for group in ("isb", "lsb"):
+        print(f"{group}_excursion_mv = {worst[group][0]:.4f}\n{group}_area_nvs = {worst[group][1]:.5f}")
+        print(f"{group}_vref_mv = {worst[group][2]:.4f}")
+    print(f"boundary_excursion_mv = {worst['boundary'][0]:.4f}\nboundary_area_nvs = {worst['boundary'][1]:.5f}")
+    print(f"vref_mv = {worst['boundary'][2]:.4f}")
 
 
 if __name__ == "__main__":

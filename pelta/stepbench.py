@@ -197,6 +197,16 @@ def levels_in_parts(folder, environment, table, codes, parts):
     return levels
 
 
+def link_decoder(folder):
+    """Links the decoder image that d_cosim loads into FOLDER, where ngspice runs."""
+    vvp = ROOT / "build/decoder.vvp"
+    if not vvp.is_file():
+        raise RuntimeError(f"{vvp} is missing: run make first")
+    link = folder / "decoder.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+
 def transient(folder, environment, name, loads, stop, supply, guesses=()):
     dvdd = float(environment["SIGNOFF_DVDD"])
     body = [supply, *guesses, *stimulus.sources(loads, dvdd), ".control", "save v(vout) v(clk) v(load) v(avdd)",
@@ -239,12 +249,7 @@ def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     table, _ = decode.read_table(ROOT / "build/decode/table.txt")
-    vvp = ROOT / "build/decoder.vvp"
-    if not vvp.is_file():
-        raise RuntimeError(f"{vvp} is missing: run make first")
-    link = folder / "decoder.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    link_decoder(folder)
     dvdd, lsb = float(environment["SIGNOFF_DVDD"]), settling.LSB
 
     # Codes nearest the ends of the span

@@ -68,9 +68,9 @@ def inputs(loads, dvdd, period=PERIOD, gated=False):
     return lines
 
 
-def sources(loads, dvdd):
+def sources(loads, dvdd, period=PERIOD, gated=False):
     """The inputs of LOADS sampled into the decoder RTL, which Icarus runs."""
-    lines = inputs(loads, dvdd)
+    lines = inputs(loads, dvdd, period, gated)
     digital_in = " ".join(f"d_{name}" for name in NAMES)
     digital_out = " ".join(f"drv_{bit}" for bit in reversed(range(WIDTH)))
     analog_out = " ".join(f"drive{bit}" for bit in reversed(range(WIDTH)))

@@ -151,3 +151,62 @@ def test_step_checks_direction_and_size():
         glitchbench.checked_step("x", "rise", 1.0, 1.0)
     with pytest.raises(ValueError):
         glitchbench.checked_step("x", "rise", 1.0, 1.0 + 5 * LSB)
+
+
+def test_lsb_steps_are_found_by_kind():
+    # raw codes as {segment, isb, lsb}: carry with isb 2 (even) and 3 (odd), a one-group step
+    code_map = [0x424, 0x427, 0x428, 0x42b, 0x437, 0x438, 0x440, 0x441]
+    found = glitchbench.lsb_steps(code_map, low=0)
+    assert found == {"carry_even": (1, 0x427, 0x428), "carry_odd": (4, 0x437, 0x438), "group": (6, 0x440, 0x441)}
+
+
+def test_lsb_steps_skip_isb_and_segment_steps():
+    code_map = [0x42f, 0x430, 0x3f7, 0x508, 0x417, 0x428]
+    assert glitchbench.lsb_steps(code_map, low=0) == {}
+
+
+def test_fixed_step_moves_from_lsb_code_15_to_0():
+    code_map = [0x41e, 0x41f, 0x420, 0x4ff, 0x500]
+    assert glitchbench.fixed_step(code_map, low=0) == (1, 0x41f, 0x420)
+    with pytest.raises(ValueError, match="15 to 0"):
+        glitchbench.fixed_step([0x41e, 0x41f, 0x421, 0x4ff, 0x500], low=0)
+
+
+def test_plan_of_the_nominal_maps_covers_every_class():
+    nearest = glitchbench.trim.choose_map(glitchbench.NOMINAL)
+    quiet = glitchbench.trim.choose_quiet_map(glitchbench.NOMINAL)
+    pairs = glitchbench.plan(nearest, quiet)
+    labels = [label for label, *_ in pairs]
+    assert labels[:4] == ["isb_even-odd", "isb_fixed", "quiet_odd-odd", "lsb_carry_even"]
+    assert {"isb_odd-even", "lsb_carry_odd", "lsb_group"} <= set(labels)
+    for label, low, high, group in pairs:
+        steps = nearest if label.startswith("nearest_") else quiet
+        assert steps.index(low) + 1 == steps.index(high)
+        assert group == {"isb": "isb", "lsb": "lsb", "quiet": "boundary", "nearest": "boundary"}[label.split("_")[0]]
+    carry = dict((label, (low, high)) for label, low, high, _ in pairs)["lsb_carry_even"]
+    assert [code & 15 for code in carry] == [7, 8] and (carry[0] >> 4) & 1 == 0
+    kinds = [(label, group) for label, _, _, group in pairs if label.startswith("nearest_")]
+    assert kinds and all(group == "boundary" and not label.endswith("odd-odd") for label, group in kinds)
+
+
+def test_plan_fails_without_an_lsb_kind():
+    quiet = glitchbench.trim.choose_quiet_map(glitchbench.NOMINAL)
+    nearest = glitchbench.trim.choose_map(glitchbench.NOMINAL)
+    broken = [code if code & 15 != 8 else code + 1 for code in quiet]
+    with pytest.raises(ValueError, match="carry_even, carry_odd"):
+        glitchbench.plan(nearest, broken)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_class_takes_each_figure_apart(order):
+    results = [("a", "rise", "isb", 1e-3, 2e-10, 4e-4), ("b", "fall", "isb", 3e-3, 1e-10, 1e-4),
+               ("c", "rise", "lsb", 0.5e-3, 5e-11, 2e-4), ("d", "rise", "boundary", 50e-3, 9e-9, 2e-3)][::order]
+    worst = glitchbench.worst_by_class(results)
+    assert worst["isb"] == pytest.approx([3.0, 0.2, 0.4])
+    assert worst["lsb"] == pytest.approx([0.5, 0.05, 0.2])
+    assert worst["boundary"] == pytest.approx([50.0, 9.0, 2.0])
+
+
+def test_worst_by_class_fails_on_a_missing_class():
+    with pytest.raises(ValueError, match="lsb"):
+        glitchbench.worst_by_class([("a", "rise", "isb", 1e-3, 2e-10, 4e-4), ("d", "rise", "boundary", 5e-2, 9e-9, 2e-3)])
