@@ -5,7 +5,7 @@ BUILD   := build
 PYTHON  ?= python3
 CONFIG  := signoff/pelta.toml
 
-.PHONY: all setup decoder layout test signoff pz crossing model-sweep datasheet flow pending clean
+.PHONY: all setup decoder layout test signoff results pz crossing model-sweep datasheet flow pending clean
 
 all: setup decoder layout
 
@@ -101,6 +101,10 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/pelta_array.toml
+
+# Headline table of README.md from the report of the last whole sign-off run
+results:
+	$(PYTHON) tools/results_table.py $(BUILD)/signoff/pelta/report.json README.md
 
 # ------------------------------------------------------------ recorded runs, outside CI
 # Pole-zero placement of the buffer loop at tt

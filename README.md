@@ -35,6 +35,11 @@ pulled to AVSS.
  CODE[10:0], LOAD, CLK, RST_N -- decoder (kit gates, registered outputs) --+
 ```
 
+<!-- results table: begin -->
+The table of the headline results is made by `make results` from the sign-off report, once
+`signoff run signoff/pelta.toml` has run in whole.
+<!-- results table: end -->
+
 ## 1. Results
 
 The datasheet (doc/datasheet.rst) gives the pins, operating conditions, control word and every
