@@ -503,18 +503,40 @@ def read_map(path):
 
 # ---------------------------------------------------------------- command line
 
+DESCRIPTION = """\
+Writes the trim map of a raw transfer measured at 27 C and AVDD 3.3 V.
+Codes 0 and 1023 take the raw codes whose levels lie nearest 0.1 V and
+1.9 V, and every other code the raw code nearest its place on the line
+through those two levels."""
+
+EPILOG = """\
+A transfer with a code missing, repeated or out of range, a level that is
+not a number, levels that miss 0.1 V or 1.9 V, a gap over 0.85 LSB in the
+span, or levels that break the raw DAC's structure (a level far from its
+neighbours, levels falling inside a segment, a segment whose span or
+overlap differs from the others') is refused. The reason is printed on
+one line, naming the codes where the structure is broken, no map is
+written and the exit status is 1. Otherwise the map is written and its
+INL, DNL, offset, gain error and number of segment changes are printed."""
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise TrimError(message)
 
 
 def main(argv=None):
-    parser = Parser(prog="pelta-trim",
-                    description="Writes the trim map of a measured raw transfer.")
-    parser.add_argument("transfer", help="tester file, one code,volts a line")
-    parser.add_argument("map", help="map file to write, one hex word a line")
+    parser = Parser(prog="pelta-trim", formatter_class=argparse.RawDescriptionHelpFormatter,
+                    description=DESCRIPTION, epilog=EPILOG)
+    parser.add_argument("transfer", help="tester file of all 2048 raw codes, one code,volts a line in any order")
+    parser.add_argument("map", help="map file to write, 1024 lines of one 3-digit hex word for $readmemh")
     parser.add_argument("--quiet", action="store_true",
-                        help="change MSB segment once in each overlap (choose_quiet_map)")
+                        help="write the quiet map, for a part whose code changes while its output is"
+                             " being read (a sensor's readout). The map changes MSB segment once in each"
+                             " overlap, so at most 7 of the 1023 steps between adjacent codes carry the"
+                             " larger output glitch of a segment change. Its INL and DNL, printed as for"
+                             " the default map, stay within the specification's limits of 0.5 LSB and"
+                             " 0.9 LSB on a good part.")
 
     try:
         arguments = parser.parse_args(argv)

@@ -514,3 +514,16 @@ def test_command_never_writes_the_map_over_its_transfer(tmp_path, capsys):
     assert trim.main([str(path), str(path)]) == 1
     assert "overwrite" in capsys.readouterr().err
     assert path.read_text() == before
+
+
+def test_help_says_what_each_map_is_for(capsys):
+    with pytest.raises(SystemExit) as leaving:
+        trim.main(["--help"])
+    assert leaving.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    for words in ("all 2048 raw codes", "1024 lines of one 3-digit hex word",
+                  "code changes while its output is being read", "once in each overlap",
+                  "at most 7 of the 1023 steps", "specification's limits of 0.5 LSB and 0.9 LSB",
+                  "no map is written and the exit status is 1"):
+        assert words in text
+    assert "choose_" not in text

@@ -48,3 +48,10 @@ def test_installed_command_refuses_a_broken_transfer_naming_the_code(outside):
     assert result.stdout == ""
     assert result.stderr.startswith("trim: levels far") and result.stderr.endswith("at code 1000\n")
     assert not (outside / "pelta.hex").exists()
+
+
+def test_installed_command_prints_its_help(outside):
+    result = pelta_trim(outside, "--help")
+    assert result.returncode == 0 and result.stderr == ""
+    assert result.stdout.startswith("usage: pelta-trim [-h] [--quiet] transfer map\n")
+    assert "--quiet" in result.stdout and "once in each overlap" in " ".join(result.stdout.split())
