@@ -43,7 +43,6 @@ HEX_WORD   = re.compile(r"[0-9a-fA-F]{3}")
 SEGMENT_CODES = 256         # raw codes of one MSB segment
 SEGMENTS      = RAW_CODES // SEGMENT_CODES
 ISB_CODES     = 16          # raw codes of one tap pair
-TAP_STEP      = 19.67e-3    # tap step of the string, 16 raw steps
 NOISE         = 30e-6       # largest tester error of one averaged level
 
 # A good level lies within the interpolator's error (a few 0.1 LSB) of its
@@ -53,11 +52,21 @@ FAR = 2 * LSB
 # The interpolator moves one unit from the lower tap to the upper one per
 # code, so levels rise; two readings 30 uV off each can seem to fall 60 uV.
 FALL = 2 * NOISE
-# A span (sixteen unit resistors) or an overlap (four) moves with their
-# mismatch, 0.1 mV rms each at 0.5 %, and with the interpolator errors of
-# its two end levels, 1 LSB at most; a lost tap or a segment on the wrong
-# taps moves it by a whole tap step.
-SLIP = TAP_STEP / 4
+# Spans and overlaps are held to the median of the other segments'. Over the
+# model bench's trim transfers (30 mismatch samples at tt, and samples 1 to
+# 10 again at slow and fast) a span lies 0.32 mV rms from it (1.14 mV at
+# worst) and an overlap 0.21 mV rms (0.63 mV); tools/trim_spread.py gives
+# these figures. Six times the spread keeps the chance that a good part
+# fails one of its 13 such checks under 1 in 10^7, were the spread normal,
+# and lies 1.7 times over the worst seen. The 60 uV added is the
+# tester's noise on the two levels of each difference. A lost tap moves a
+# span by a whole tap step, and a segment read 4 mV off moves two overlaps
+# by 4 mV.
+SPREAD_SIGMAS  = 6
+SPAN_SPREAD    = 0.32e-3
+OVERLAP_SPREAD = 0.21e-3
+SPAN_SLIP      = SPREAD_SIGMAS * SPAN_SPREAD + 2 * NOISE
+OVERLAP_SLIP   = SPREAD_SIGMAS * OVERLAP_SPREAD + 2 * NOISE
 
 
 class TrimError(Exception):
@@ -176,7 +185,7 @@ def check_cover(values):
 def check_structure(values):
     """TrimError naming the codes whose levels lie far from their neighbours
     or fall inside a segment, or the segments whose span or overlap lies
-    more than SLIP from the others'."""
+    more than SPAN_SLIP or OVERLAP_SLIP from the others'."""
     runs = checked_runs(values)
     far = far_codes(values, runs)
     if far:
@@ -232,35 +241,44 @@ def falling_codes(values, runs):
     return [code for run in runs for code in run[:-1] if values[code + 1] < values[code] - FALL]
 
 
+def spans(values, runs):
+    """{(bottom code, top code): top level less bottom level} of each segment
+    checked whole."""
+    return {(run[0], run[-1]): values[run[-1]] - values[run[0]] for run in runs if len(run) == SEGMENT_CODES}
+
+
+def overlaps(values, runs):
+    """{(top code, bottom code): top level of a segment less bottom level of
+    the next} of each pair of neighbouring checked segments."""
+    pairs = [(lower[-1], upper[0]) for lower, upper in zip(runs, runs[1:])
+             if lower and upper and upper[0] == lower[-1] + 1]
+    return {(top, bottom): values[top] - values[bottom] for top, bottom in pairs}
+
+
+def deviations(sizes):
+    """{key: (size, median of the others)} of each of SIZES that has others."""
+    found = {}
+    for key, size in sizes.items():
+        others = [other for name, other in sizes.items() if name != key]
+        if others:
+            found[key] = (size, statistics.median(others))
+    return found
+
+
 def span_slips(values, runs):
-    """What is wrong with the span, top level less bottom level, of each
-    segment checked whole."""
-    spans = {(run[0], run[-1]): values[run[-1]] - values[run[0]] for run in runs if len(run) == SEGMENT_CODES}
+    """What is wrong with the span of each segment checked whole."""
     return [f"segment {low // SEGMENT_CODES} (codes {low} to {high}) spans {1e3 * span:.2f} mV,"
-            f" over {1e3 * SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
-            for (low, high), span, others in odd_ones(spans)]
+            f" over {1e3 * SPAN_SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
+            for (low, high), (span, others) in deviations(spans(values, runs)).items()
+            if abs(span - others) > SPAN_SLIP]
 
 
 def overlap_slips(values, runs):
-    """What is wrong with the overlap, top level of a segment less bottom
-    level of the next, of each pair of neighbouring checked segments."""
-    pairs = [(lower[-1], upper[0]) for lower, upper in zip(runs, runs[1:])
-             if lower and upper and upper[0] == lower[-1] + 1]
-    overlaps = {(top, bottom): values[top] - values[bottom] for top, bottom in pairs}
+    """What is wrong with the overlap of each pair of neighbouring checked segments."""
     return [f"segments {top // SEGMENT_CODES} and {bottom // SEGMENT_CODES} overlap by {1e3 * overlap:.2f} mV"
-            f" (codes {top} and {bottom}), over {1e3 * SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
-            for (top, bottom), overlap, others in odd_ones(overlaps)]
-
-
-def odd_ones(sizes):
-    """(key, size, median of the others) for each of SIZES that lies more than
-    SLIP from the median of the others."""
-    odd = []
-    for key, size in sizes.items():
-        others = [other for name, other in sizes.items() if name != key]
-        if others and abs(size - statistics.median(others)) > SLIP:
-            odd.append((key, size, statistics.median(others)))
-    return odd
+            f" (codes {top} and {bottom}), over {1e3 * OVERLAP_SLIP:.2f} mV from the others' {1e3 * others:.2f} mV"
+            for (top, bottom), (overlap, others) in deviations(overlaps(values, runs)).items()
+            if abs(overlap - others) > OVERLAP_SLIP]
 
 
 def named(noun, items, shown=8):

@@ -9,7 +9,8 @@ from pelta import trim
 from pelta.levels import LSB
 
 CASES = Path(__file__).resolve().parent / "cases"
-GOOD  = [CASES / f"trim_good_{seed}.csv" for seed in (1, 2, 3)] + [CASES / "trim_model_tt.csv"]
+GOOD  = ([CASES / f"trim_good_{seed}.csv" for seed in (1, 2, 3)]
+         + [CASES / "trim_model_tt.csv", CASES / "trim_model_tt_9.csv"])
 PITCH = 0.236
 STEP  = 0.001229
 

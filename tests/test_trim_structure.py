@@ -8,10 +8,11 @@ from pathlib import Path
 import pytest
 
 from pelta import trim
-from pelta.trim import FALL, FAR, SLIP, TrimError
+from pelta.trim import FALL, FAR, OVERLAP_SLIP, SPAN_SLIP, TrimError
 
 CASES   = Path(__file__).resolve().parent / "cases"
-GOOD    = [CASES / f"trim_good_{number}.csv" for number in (1, 2, 3)] + [CASES / "trim_model_tt.csv"]
+GOOD    = ([CASES / f"trim_good_{number}.csv" for number in (1, 2, 3)]
+           + [CASES / "trim_model_tt.csv", CASES / "trim_model_tt_9.csv"])
 PITCH   = 0.236
 STEP    = 0.001229
 OLD_MAP = "old map\n"
@@ -24,6 +25,9 @@ BROKEN = [
     ("trim_broken_short_span.csv", "segment 3 ", r"segment 3 \(codes 768 to 1023\) spans 29\d\.\d\d mV"),
     ("trim_broken_moved_segment.csv", "segments 4 and 5 ",
      r"segments 4 and 5 .* \(codes 1279 and 1280\).*; segments 5 and 6 .* \(codes 1535 and 1536\)"),
+    ("trim_broken_displaced_segment.csv", "segments 3 and 4 ",
+     r"segments 3 and 4 overlap by 8\d\.\d\d mV \(codes 1023 and 1024\)[^;]*;"
+     r" segments 4 and 5 overlap by 7\d\.\d\d mV \(codes 1279 and 1280\)[^;]*$"),
 ]
 
 
@@ -134,25 +138,57 @@ def test_levels_out_of_order_across_segments_pass():
 
 
 @pytest.mark.parametrize("share, refused", [(0.9, False), (1.1, True)])
-def test_a_span_is_held_to_slip(share, refused):
+def test_a_span_is_held_to_its_tolerance(share, refused):
+    """Segment 3 drawn together about its middle, so that each of its
+    overlaps moves by half the change of its span."""
     levels = nominal_levels()
-    scale = 1 - share * SLIP / (255 * STEP)
-    levels = [levels[768] + (level - levels[768]) * scale if code // 256 == 3 else level
+    middle = (levels[768] + levels[1023]) / 2
+    scale = 1 - share * SPAN_SLIP / (255 * STEP)
+    levels = [middle + (level - middle) * scale if code // 256 == 3 else level
               for code, level in enumerate(levels)]
     if refused:
-        assert refusal(levels).startswith("segment 3 (codes 768 to 1023) spans")
+        assert refusal(levels) == (f"segment 3 (codes 768 to 1023) spans {1e3 * 255 * STEP * scale:.2f} mV,"
+                                   f" over {1e3 * SPAN_SLIP:.2f} mV from the others' {1e3 * 255 * STEP:.2f} mV")
     else:
         trim.check_transfer(levels)
 
 
 @pytest.mark.parametrize("share, refused", [(0.9, False), (1.1, True)])
-def test_an_overlap_is_held_to_slip(share, refused):
-    levels = moved(nominal_levels(), set(range(1280, 1536)), share * SLIP)
+def test_an_overlap_is_held_to_its_tolerance(share, refused):
+    levels = moved(nominal_levels(), set(range(1280, 1536)), share * OVERLAP_SLIP)
     if refused:
         message = refusal(levels)
         assert message.startswith("segments 4 and 5 overlap by") and "segments 5 and 6 overlap by" in message
     else:
         trim.check_transfer(levels)
+
+
+def test_the_displaced_segment_keeps_its_span():
+    """Only its two overlaps show a segment read off as a whole."""
+    levels = trim.read_transfer(CASES / "trim_broken_displaced_segment.csv")
+    good = trim.read_transfer(CASES / "trim_good_1.csv")
+    assert levels[1024] == pytest.approx(good[1024] - 0.004, abs=1e-9)
+    assert levels[1280] == pytest.approx(good[1280], abs=1e-9)
+    assert "spans" not in refusal(levels)
+
+
+@pytest.mark.parametrize("segment, overlaps", [(0, ["0 and 1"]), (3, ["2 and 3", "3 and 4"]), (7, ["6 and 7"])])
+@pytest.mark.parametrize("volts", [0.004, -0.004])
+def test_a_segment_read_4_mv_off_is_refused(segment, overlaps, volts):
+    levels = moved(nominal_levels(), set(range(256 * segment, 256 * segment + 256)), volts)
+    message = refusal(levels)
+    assert re.findall(r"segments (\d and \d) overlap", message) == overlaps, message
+
+
+def test_a_4_mv_displacement_is_refused_over_three_sigma_of_spread():
+    """A whole segment read 4 mV off must fail the overlap check even where
+    the part's own mismatch moves the overlap 3 sigma the other way."""
+    assert 0.004 - 3 * trim.OVERLAP_SPREAD > OVERLAP_SLIP
+
+
+def test_the_tolerances_sit_over_the_model_spread_and_tester_noise():
+    assert SPAN_SLIP == pytest.approx(6 * 0.32e-3 + 60e-6, abs=1e-9)
+    assert OVERLAP_SLIP == pytest.approx(6 * 0.21e-3 + 60e-6, abs=1e-9)
 
 
 def test_ends_out_of_code_order_are_refused():

@@ -78,6 +78,12 @@ def moved_segment(levels):
     return [level + 0.010 if code >> 8 == 5 else level for code, level in enumerate(levels)]
 
 
+def displaced_segment(levels):
+    """Segment 4 read 4 mV (2.3 LSB) low, as a tester range change between
+    segments would give."""
+    return [level - 0.004 if code >> 8 == 4 else level for code, level in enumerate(levels)]
+
+
 def write(name, levels):
     lines = ["# Written by tests/cases/make_trim_structure.py", "code,volts"]
     lines += [f"{code},{level:.9f}" for code, level in enumerate(levels)]
@@ -88,5 +94,5 @@ def write(name, levels):
 good = [good_levels(seed) for seed in SEEDS]
 for number, levels in enumerate(good, 1):
     write(f"trim_good_{number}.csv", levels)
-for fault in (wrong_reading, bits_swapped, out_of_order, short_span, moved_segment):
+for fault in (wrong_reading, bits_swapped, out_of_order, short_span, moved_segment, displaced_segment):
     write(f"trim_broken_{fault.__name__}.csv", fault(good[0]))
