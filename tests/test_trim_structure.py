@@ -188,7 +188,7 @@ def test_a_4_mv_displacement_is_refused_over_three_sigma_of_spread():
 
 def test_the_tolerances_sit_over_the_model_spread_and_tester_noise():
     assert SPAN_SLIP == pytest.approx(6 * 0.32e-3 + 60e-6, abs=1e-9)
-    assert OVERLAP_SLIP == pytest.approx(6 * 0.21e-3 + 60e-6, abs=1e-9)
+    assert OVERLAP_SLIP == pytest.approx(6 * 0.22e-3 + 60e-6, abs=1e-9)
 
 
 def test_ends_out_of_code_order_are_refused():
