@@ -52,16 +52,14 @@ FAR = 2 * LSB
 # The interpolator moves one unit from the lower tap to the upper one per
 # code, so levels rise; two readings 30 uV off each can seem to fall 60 uV.
 FALL = 2 * NOISE
-# Spans and overlaps are held to the median of the other segments'. Over the
-# model bench's trim transfers (30 mismatch samples at tt, and samples 1 to
-# 10 again at slow and fast) a span lies 0.315 mV rms from it (1.14 mV at
-# worst) and an overlap 0.213 mV rms (0.63 mV), as tools/trim_spread.py
-# gives them; the spreads below are these rounded up. Six times the spread
-# keeps the chance that a good part fails one of its 13 such checks under
-# 1 in 10^7, were the spread normal, and is at least 1.7 times the worst
-# seen. The 60 uV added is the tester's noise on the two levels of each
-# difference. A lost tap moves a span by a whole tap step (19.7 mV), and a
-# segment read 4 mV off moves two overlaps by 4 mV.
+# Spans and overlaps are held to the median of the other segments'. Over
+# 50 trim transfers of the model bench (30 mismatch samples at tt, samples
+# 1 to 10 again at slow and fast) a span lies 0.315 mV rms from it (1.14 mV
+# worst) and an overlap 0.213 mV rms (0.63 mV), by tools/trim_spread.py.
+# Six times that, rounded up, fails a good part's 13 checks less than once
+# in 10^7 were the spread normal. The 60 uV added is the tester's noise on
+# the two levels of each difference. A segment read 4 mV off moves two
+# overlaps by 4 mV.
 SPREAD_SIGMAS  = 6
 SPAN_SPREAD    = 0.32e-3
 OVERLAP_SPREAD = 0.22e-3

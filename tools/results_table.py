@@ -38,7 +38,7 @@ VERDICTS = ("PASS", "OPEN", "FAIL")
 # of the configuration, so this list changes only when a bench does.
 CORE = ["pelta_tgate", "pelta_levelshift", "pelta_array", "pelta_interp", "pelta_buffer", "pelta_bias", "pelta_power"]
 BLOCKS = {
-    "array":    ["pelta_array", "pelta_power"],
+    "array":    ["pelta_array", "pelta_tgate", "pelta_power"],
     "transfer": CORE,
     "agree":    CORE,
     "loop":     ["pelta_interp", "pelta_buffer", "pelta_bias"],
