@@ -18,9 +18,11 @@ from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW, HIGH = 0.1, 1.9
-# Codes whose level lies near each target in the nominal design: segment 0
-# around code 81 and segment 7 around code 1994, with room for every corner.
-CANDIDATES = {LOW: range(49, 114), HIGH: range(1962, 2027)}
+# Codes whose level lies within 20 mV of each target in the nominal design:
+# segment 0 around code 81 and segment 7 around code 1994. Near both ends
+# many operating points need gmin stepping (design notes, 1.40), so the
+# ranges are no wider than a corner's offset needs.
+CANDIDATES = {LOW: range(65, 98), HIGH: range(1978, 2011)}
 
 # Edge numbers of the loads: start code, end code (rise), start code (fall)
 START_EDGE, RISE_EDGE, FALL_EDGE = 1, 12, 28
@@ -216,8 +218,12 @@ def transient(folder, environment, name, loads, stop, supply, guesses=()):
 
 
 def nearest_code(levels, candidates, target):
-    """The code of CANDIDATES whose level lies nearest TARGET."""
-    return min(candidates, key=lambda code: abs(levels[code] - target))
+    """The code of CANDIDATES whose level lies nearest TARGET. A nearest code
+    at either end of CANDIDATES fails, since the true one may lie beyond."""
+    code = min(candidates, key=lambda code: abs(levels[code] - target))
+    if code in (min(candidates), max(candidates)):
+        raise ValueError(f"the code nearest {target} V, {code}, is the last of its candidates")
+    return code
 
 
 def step_figures(time, vout, clock, load, threshold, expected, stop):

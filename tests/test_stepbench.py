@@ -89,10 +89,17 @@ def test_short_last_window_fails():
 
 
 def test_nearest_code_in_both_orders():
-    levels = {10: 0.0995, 11: 0.1012, 12: 0.1030}
-    assert nearest_code(levels, [10, 11, 12], 0.1) == 10
-    assert nearest_code(levels, [12, 11, 10], 0.1) == 10
-    assert nearest_code(levels, [12, 11, 10], 0.1018) == 11
+    levels = {9: 0.0978, 10: 0.0995, 11: 0.1012, 12: 0.1030, 13: 0.1048}
+    assert nearest_code(levels, [9, 10, 11, 12, 13], 0.1) == 10
+    assert nearest_code(levels, [13, 12, 11, 10, 9], 0.1) == 10
+    assert nearest_code(levels, [13, 12, 11, 10, 9], 0.1018) == 11
+
+
+@pytest.mark.parametrize("target", [0.0970, 0.1060])
+def test_nearest_code_at_an_end_of_the_candidates_fails(target):
+    levels = {9: 0.0978, 10: 0.0995, 11: 0.1012, 12: 0.1030, 13: 0.1048}
+    with pytest.raises(ValueError, match="last of its candidates"):
+        nearest_code(levels, [9, 10, 11, 12, 13], target)
 
 
 # Control words of codes 0 to 8 as a binary count: codes 4 and 5 differ in
