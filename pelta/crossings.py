@@ -27,7 +27,7 @@ CORES    = 2
 # A run with samples makes the nominal run as well, so array and shifter
 # take one command a crossing. Margins probes devices by their schematic names.
 
-BLOCK_CROSSINGS   = ["slow", "ff_hot_low", "ss_bcs", "ff_wcs"]
+BLOCK_CROSSINGS   = ["slow", "ff_hot_low", "ss_hot_low", "ss_bcs", "ff_wcs"]
 SHIFTER_CROSSINGS = BLOCK_CROSSINGS + ["sf", "fs"]
 BENCHES = {
     "array":   (BLOCK_CROSSINGS, 10),

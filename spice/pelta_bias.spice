@@ -10,7 +10,7 @@ xpsw  ib    off   ibias avdd sg13_hv_pmos w=4u     l=0.4u   $ under 10 mV at 2 u
 xpcl  ibias off   avss  avss sg13_hv_nmos w=2u     l=0.45u
 
 * ------------------------------------------------------------ pin reference
-* eight tail units, so the tails copy it at one eighth
+* eight pin units; each bias leg copies one, each tail five sixths of one
 xpin  ib    ib    avdd  avdd sg13_hv_pmos w=24u    l=8u m=8
 * about 50 kOhm and 0.6 pF keep pin noise off the tail gates
 xrf   ib    vbp   avss       rppd         w=0.5u   l=96u
@@ -20,12 +20,12 @@ xrfb  ib    vbpc  avss       rppd         w=0.5u   l=96u
 xcfb  vbpc  avdd             cap_cmim     w=20u    l=20u
 
 * ------------------------------------------------------------ NMOS cascode bias
-* one tail unit; the long diode holds the folding nodes near 0.2 V
+* one pin unit; the long diode holds the folding nodes near 0.2 V
 xpn   vbnc  vbp   avdd  avdd sg13_hv_pmos w=24u    l=8u
 xnc   vbnc  vbnc  avss  avss sg13_hv_nmos w=1u     l=19u
 
 * ------------------------------------------------------------ class-AB gate bias
-* NMOS leg of one tail unit; each replica is one finger of its buffer device
+* NMOS leg of one pin unit; each replica is one finger of its buffer device
 xapt  vabn  vbp   avdd  avdd sg13_hv_pmos w=24u    l=8u
 xabn  vabn  vabn  anm   avss sg13_hv_nmos w=1u     l=1u
 xaon  anm   anm   avss  avss sg13_hv_nmos w=1.143u l=1u

@@ -2,6 +2,7 @@
 # test_crossings.py  Crossing table from the values that signoff leaves
 # ---------------------------------------------------------------------------
 import json
+import tomllib
 
 import pytest
 
@@ -174,15 +175,25 @@ def test_verdicts_keep_missed_and_unmeasured_rows():
 
 def test_plan_covers_each_bench_at_its_crossings():
     runs = crossings.plan()
-    assert [run.corner for run in runs if run.bench == "shifter"] == ["slow", "ff_hot_low", "ss_bcs", "ff_wcs",
-                                                                       "sf", "fs"]
-    assert [run.corner for run in runs if run.bench == "loop"] == ["slow", "ff_hot_low", "ss_bcs", "ff_wcs"]
+    assert [run.corner for run in runs if run.bench == "shifter"] == ["slow", "ff_hot_low", "ss_hot_low", "ss_bcs",
+                                                                       "ff_wcs", "sf", "fs"]
+    assert [run.corner for run in runs if run.bench == "loop"] == ["slow", "ff_hot_low", "ss_hot_low", "ss_bcs",
+                                                                    "ff_wcs"]
     assert {run.samples for run in runs if run.bench in ("array", "shifter")} == {10}
     assert {run.samples for run in runs if run.bench in ("loop", "ampstep", "margins")} == {0}
     step = [run for run in runs if run.bench == "step"]
     assert len(step) == 1
     assert step[0].command(crossings.OUT)[:8] == ["signoff", "sim", "signoff/pelta.toml", "step",
                                                   "--corner", "slow", "--at", "vdd=3.6"]
+
+
+def test_every_crossing_of_the_plan_is_a_corner_of_the_file():
+    text = (crossings.ROOT / crossings.CONFIG).read_text()
+    corners = {corner["name"]: corner for corner in tomllib.loads(text)["corner"]}
+    planned = {run.corner for run in crossings.plan() if run.config == crossings.CONFIG}
+    assert planned <= set(corners)
+    low_mim = corners["ss_hot_low"]
+    assert (low_mim["process"], low_mim["vdd"], low_mim["temp"], low_mim["cap"]) == ("ss", 3.0, 85, "bcs")
 
 
 def test_margins_runs_probe_the_schematic():
