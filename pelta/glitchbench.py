@@ -216,13 +216,14 @@ def main():
 
     # The typical corner runs the first GATED pairs through the top level's
     # gate decoder, two a transient. Every other pair, and every pair at slow
-    # and fast, runs through the decoder's RTL, three a transient: without
+    # and fast, runs through the decoder's RTL, in two transients: without
     # the gates' own edges a step takes a sixth of the time, and the figures
     # agree to 0.03 mV on ISB steps (design notes, 1.41).
     pairs = plan(nearest, quiet)
     gated = GATED if environment["SIGNOFF_CORNER"] == "tt" else 0
+    size = -(-(len(pairs) - gated) // 2)
     parts = [(pairs[start:start + 2], True) for start in range(0, gated, 2)]
-    parts += [(pairs[start:start + 3], False) for start in range(gated, len(pairs), 3)]
+    parts += [(pairs[start:start + size], False) for start in range(gated, len(pairs), size)]
     with ThreadPoolExecutor(len(parts)) as pool:
         jobs = [pool.submit(run_part, folder / f"part{number}", environment, dvdd, part, gates)
                 for number, (part, gates) in enumerate(parts)]
