@@ -218,11 +218,17 @@ breaks the raw DAC's structure, as a wrong reading or a tester with two code bit
    * - Fall from one code to the next
      - 60 uV
      - twice the tester's noise after averaging
-   * - Span of a segment, and overlap with the next, against the median of the others
-     - 4.92 mV
-     - a quarter of an ISB step; a lost or wrong tap moves them by a whole step
+   * - Span of a segment against the median of the others
+     - 1.98 mV
+     - six times the model's spread over mismatch (0.32 mV rms) and 60 uV of tester noise
+   * - Overlap of a segment with the next, against the median of the others
+     - 1.38 mV
+     - six times the model's spread over mismatch (0.22 mV rms) and 60 uV of tester noise
 
-The codes below the ISB step that holds the level nearest 0.1 V, and above the one that holds the
+The spreads come from the model bench's trim-condition transfers of 50 mismatch samples (design
+notes, 1.44). A whole segment read 1.65 mV (0.94 LSB) or more off, as a tester range change
+between segments gives, is refused; smaller shifts cannot be told apart from mismatch. The codes
+below the ISB step that holds the level nearest 0.1 V, and above the one that holds the
 level nearest 1.9 V, are not checked, because the buffer floors near ground. The model bench of
 section 7 calls the same code.
 
@@ -413,14 +419,14 @@ best of the 10 samples at tt.
    * - Offset of code 0 from 0.1 V
      -
      - 0.54 mV
-     - -0.92 to 0.85 mV
-     - fast and slow, 100 samples
+     - -0.84 to 0.81 mV
+     - fast, 100 samples
      - model
    * - Gain error of the trimmed span
      -
      - -0.020 %
-     - -0.063 to 0.061 %
-     - slow and fast, 100 samples
+     - -0.072 to 0.071 %
+     - fast and slow, 100 samples
      - model
    * - Model against 64 whole-macro operating points (model_agreement)
      - 0.25 LSB max
@@ -436,9 +442,8 @@ leakage at 85 C drawn through the string.
 
 ``make model-sweep`` runs the model over 100 mismatch samples at each corner, and at the fast
 corner with AVDD 3.0 V as well, and writes doc/model_sweep.csv. The distribution below, and the
-offset and gain error over 100 samples above, were recorded before the off state was added and
-have not been repeated. The VREF switch since lowers every level by about 0.1 %, which the trim's
-end points take out.
+offset and gain error over 100 samples above, come from its run on the amplifier of 20 uA with
+the off state and the VREF switch (model, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -451,43 +456,43 @@ end points take out.
    * - INL
      - tt
      - 0.353
-     - 0.0036
-     - 0.371
+     - 0.0039
+     - 0.375
    * - INL
      - slow
-     - 0.361
-     - 0.0046
-     - 0.378
+     - 0.362
+     - 0.0058
+     - 0.395
    * - INL
      - fast
      - 0.363
-     - 0.0045
-     - 0.384
+     - 0.0052
+     - 0.383
    * - INL
      - fast, AVDD 3.0 V
-     - 0.367
-     - 0.0058
-     - 0.384
+     - 0.368
+     - 0.0060
+     - 0.396
    * - DNL
      - tt
-     - 0.419
-     - 0.0063
-     - 0.447
+     - 0.420
+     - 0.0074
+     - 0.456
    * - DNL
      - slow
-     - 0.427
-     - 0.0084
-     - 0.462
+     - 0.428
+     - 0.0092
+     - 0.468
    * - DNL
      - fast
      - 0.417
-     - 0.0058
-     - 0.440
+     - 0.0068
+     - 0.450
    * - DNL
      - fast, AVDD 3.0 V
-     - 0.428
-     - 0.0108
-     - 0.460
+     - 0.427
+     - 0.0107
+     - 0.472
 
 The output noise is an estimate from .noise, since ngspice has no noise in transient. The noise
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the

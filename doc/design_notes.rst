@@ -1084,12 +1084,13 @@ figure that each one moves, from the runs named.
 
 ``make model-sweep`` runs the model bench over 100 mismatch samples at each corner, and at the
 fast corner with AVDD 3.0 V as well, and tools/datasheet.py summarises the rows inl and dnl into
-doc/model_sweep.csv and doc/datasheet_sweep.png. Every sample met every row. The largest INL was
-0.384 LSB (fast, at AVDD 3.6 V and 3.0 V) and the largest DNL 0.462 LSB (slow), so the stretch
-row of 0.4 LSB held as well. The raw gap of the model, which takes the interpolator's unit weights
-of each sample, reached 0.756 LSB (slow) against 0.702 LSB for the array with ideal
-interpolation. The buffer's offset spread over -5.7 mV to 5.0 mV, which the trim takes out with
-the end points.
+doc/model_sweep.csv and doc/datasheet_sweep.png. Its last run is on the amplifier of 1.42, with
+the off state and the VREF switch (model, extracted array). Every sample met every row. The
+largest INL was 0.396 LSB (fast, AVDD 3.0 V) and the largest DNL 0.472 LSB (the same), so the
+stretch row of 0.4 LSB held with 4 mV of margin. The raw gap of the model, which takes the
+interpolator's unit weights of each sample, reached 0.768 LSB (slow). The buffer's offset spread
+over -5.3 mV to 5.3 mV, which the trim takes out with the end points. The run took 30 minutes
+with four jobs (115 CPU-minutes).
 
 2.11 Attempts at the project's own targets
 ------------------------------------------

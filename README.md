@@ -62,7 +62,7 @@ make test     # runs the unit tests of the project's own measurements, the model
 `make signoff` runs the sign-off of the macro and of the drawn array. The runs outside CI are
 `make pz`, `make crossing` (about 20 minutes), `make flow` (the decoder through the stock flow),
 `make datasheet` (the runs and plots of the datasheet, about 15 minutes), `make model-sweep`
-(the model over 100 mismatch samples at each corner, about 25 minutes with `SWEEP_JOBS=5`) and
+(the model over 100 mismatch samples at each corner, about 30 minutes with `SWEEP_JOBS=4`) and
 `make tables` (the placement and routing tables of the drawn array, from their generator).
 `.ci/run` does the set-up, the sign-off and the tests on a clean clone and prints the open items.
 It took 34 minutes on 8 cores in its last clean-clone run, over the 25 minutes planned; the
