@@ -5,7 +5,7 @@ BUILD   := build
 PYTHON  ?= python3
 CONFIG  := signoff/pelta.toml
 
-.PHONY: all setup decoder layout test signoff pz crossing model-sweep datasheet flow pending clean
+.PHONY: all setup decoder layout test signoff pz powerup crossing model-sweep datasheet flow pending clean
 
 all: setup decoder layout
 
@@ -106,6 +106,14 @@ signoff: all
 # Pole-zero placement of the buffer loop at tt
 pz: all
 	signoff sim $(CONFIG) pz --corner tt --out $(BUILD)/signoff/record.pz
+
+# Whole macro with DVDD ramped over 1 ms after AVDD, and with DVDD browned
+# out for 1 ms with RST_N low, at each corner of POWERUP_CORNERS
+POWERUP_CORNERS ?= tt slow fast
+powerup: decoder layout
+	for corner in $(POWERUP_CORNERS); do \
+		signoff sim $(CONFIG) slowdvdd --corner $$corner --samples 0 --out $(BUILD)/powerup/$$corner || exit 1; \
+	done
 
 # Block benches at the crossings of tools/crossings.toml and the whole-macro step
 # at the slow corner with AVDD 3.6 V, one run at a time, into build/crossing/

@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import decode, settling, stimulus
+from . import decode, powerup, settling, stimulus
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,11 @@ rref  vrefsrc vref 100
 ibias ibias 0 2u
 rbias ibias 0 10meg
 """
+
+# The supply ramp case ramps every supply and the IBIAS sink together
+RAMP_MACRO = (MACRO.replace("vdvdd dvdd 0 {dvdd}", f"vdvdd dvdd 0 pwl(0 0 {RAMP_TIME:g} {{dvdd}})")
+              .replace("vref  vrefsrc 0 2.5", f"vref  vrefsrc 0 pwl(0 0 {RAMP_TIME:g} 2.5)")
+              .replace("ibias ibias 0 2u", f"ibias ibias 0 pwl(0 0 {RAMP_TIME:g} 2u)"))
 
 
 # The decoder's outputs are all low before reset, so every switch is open and
@@ -131,11 +136,11 @@ def whole_deck(title, includes, options, macro, body, environment, core="xcore")
     ])
 
 
-def deck(title, body, environment, drivers=True):
+def deck(title, body, environment, drivers=True, macro=MACRO):
     """A whole deck: the corner's models, the blocks, the level and, for the
     transients, the kit-cell drivers of benches/drivers.inc."""
     includes = [ROOT / "spice/pelta_core.spice"] + ([ROOT / "benches/drivers.inc"] if drivers else [])
-    return whole_deck(title, includes, [".option method=gear reltol=1e-4 klu"], MACRO, body, environment)
+    return whole_deck(title, includes, [".option method=gear reltol=1e-4 klu"], macro, body, environment)
 
 
 def run(folder, name, text):
@@ -205,6 +210,33 @@ def transient(folder, environment, name, loads, stop, supply, guesses=()):
     return read_wrdata(folder / f"{name}.dat", 4)
 
 
+def ramp_transient(folder, environment, code):
+    """Every supply ramped from AVSS over RAMP_TIME with CODE loaded: VOUT,
+    the AVDD pin current and the release line."""
+    dvdd = float(environment["SIGNOFF_DVDD"])
+    nodes = "v(vout) i(vavdd) v(xcore.release)"
+    ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
+    body = [ramp, FLOATING, *stimulus.sources([(START_EDGE, code)], dvdd), ".control", f"save {nodes}",
+            f"tran 10n {RAMP_STOP:g} 0 20n", f"wrdata ramp.dat {nodes}", ".endc"]
+    run(folder, "ramp", deck("* supply ramp of the whole macro", body, environment, macro=RAMP_MACRO))
+    return read_wrdata(folder / "ramp.dat", 3)
+
+
+def ramp_lines(time, vout, current, release, level, avdd):
+    """Figures of the supply ramp against LEVEL, the operating point of the
+    loaded code: the rise past it, the time after the ramp to reach it, the
+    release and the AVDD inrush over the ramp."""
+    above = powerup.rise_above(time, vout, 0.0, RAMP_STOP, level)
+    reach = powerup.held_time(time, vout, RAMP_TIME, RAMP_STOP, level)
+    released = settling.crossings(time, release, avdd / 2, rising=True)
+    if len(released) == 0:
+        raise ValueError("the output is never released")
+    peak, charge = powerup.inrush(time, current, 0.0, RAMP_TIME)
+    return (f"ramp_above_mv = {above * 1e3:.4f}\nramp_settle_us = {reach * 1e6:.4f}\n"
+            f"ramp_release_us = {released[0] * 1e6:.4f}\n"
+            f"ramp_inrush_peak_ua = {peak * 1e6:.4f}\nramp_inrush_charge_pc = {charge * 1e12:.4f}")
+
+
 def nearest_code(levels, candidates, target):
     """The code of CANDIDATES whose level lies nearest TARGET."""
     return min(candidates, key=lambda code: abs(levels[code] - target))
@@ -260,12 +292,11 @@ def main():
     # Full-scale step up and down, and the supply ramp with the end code
     # loaded, as two transients at once, one thread each
     loads = [(START_EDGE, low), (RISE_EDGE, high), (FALL_EDGE, low)]
-    ramp = f"vavdd avdd 0 pwl(0 0 {RAMP_TIME:g} {{vdd}})"
     with ThreadPoolExecutor(2) as pool:
         stepping = pool.submit(transient, folder, environment, "step", loads, STEP_STOP, "vavdd avdd 0 {vdd}", [nodesets(), FLOATING])
-        ramping = pool.submit(transient, folder, environment, "ramp", [(START_EDGE, high)], RAMP_STOP, ramp, [FLOATING])
+        ramping = pool.submit(ramp_transient, folder, environment, high)
         time, (vout, clock, load, _) = stepping.result()
-        ramp_time, (ramp_vout, _, _, _) = ramping.result()
+        ramp_time, (ramp_vout, ramp_current, ramp_release) = ramping.result()
     expected = [("rise", levels[low], levels[high]), ("fall", levels[high], levels[low])]
     figures, worst = step_figures(time, vout, clock, load, dvdd / 2, expected, STEP_STOP)
     for name, step, window, settle, _, past in figures:
@@ -276,6 +307,8 @@ def main():
 
     reach, final = settling.settle_time(ramp_time, ramp_vout, 0.0, RAMP_STOP)
     print(f"startup_us = {reach * 1e6:.4f}\nstartup_error_lsb = {abs(final - levels[high]) / lsb:.4f}")
+    vdd = float(environment["SIGNOFF_VDD"])
+    print(ramp_lines(ramp_time, ramp_vout, -ramp_current, ramp_release, levels[high], vdd))
 
 
 if __name__ == "__main__":

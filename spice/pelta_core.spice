@@ -8,7 +8,8 @@
 + dvdd avdd avss
 
 * ------------------------------------------------------------ power control
-xpower pd dvdd vref vs vw on off avdd avss pelta_power
+* The buffer takes release and hold, so the bias runs while VOUT is held.
+xpower pd dvdd vref vs vw vout on off release hold ready vbp vbpc vbnc vabp vabn avdd avss pelta_power
 
 * ------------------------------------------------------------ level shifters
 xshift_m0  msb0  m0  mb0  on off dvdd avdd avss pelta_levelshift
@@ -41,6 +42,8 @@ xshift_l1  lsb1  l1  lb1  on off dvdd avdd avss pelta_levelshift
 xshift_l2  lsb2  l2  lb2  on off dvdd avdd avss pelta_levelshift
 xshift_l3  lsb3  l3  lb3  on off dvdd avdd avss pelta_levelshift
 xshift_lf  lsbf  lf   lbf  on off dvdd avdd avss pelta_levelshift
+* replica with a half-width pull-down; its input is DVDD itself
+xshift_rep dvdd  ready readyb on off dvdd avdd avss pelta_levelshift wdown=1u
 
 * ------------------------------------------------------------ string array
 xarray vs ca cb vl vh
@@ -51,6 +54,6 @@ xarray vs ca cb vl vh
 
 * ------------------------------------------------------------ interpolating buffer
 xinterp ca cb vout xp xm l0 l1 l2 l3 lf lb0 lb1 lb2 lb3 lbf vbp vw avdd avss pelta_interp
-xbuffer xp xm vout vbpc vbnc vabp vabn on off avdd avss pelta_buffer
+xbuffer xp xm vout vbpc vbnc vabp vabn release hold avdd avss pelta_buffer
 xbias   ibias vbp vbpc vbnc vabp vabn on off avdd avss pelta_bias
 .ends pelta_core

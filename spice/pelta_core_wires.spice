@@ -72,4 +72,7 @@ xwire_vbp   xcore.vbp    0 cparasitic c=50f
 * power control lines run along the shifter row and to the wells
 xwire_on    xcore.on     0 cparasitic c=150f
 xwire_off   xcore.off    0 cparasitic c=150f
+xwire_rel   xcore.release 0 cparasitic c=150f
+xwire_hold  xcore.hold   0 cparasitic c=150f
+xwire_ready xcore.ready  0 cparasitic c=40f
 xwire_vw    xcore.vw     0 cparasitic c=100f

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pelta_levelshift.spice  DVDD to AVDD level shifter
 * ---------------------------------------------------------------------------
-.subckt pelta_levelshift in out outb on off dvdd avdd avss
+.subckt pelta_levelshift in out outb on off dvdd avdd avss params: wdown=2u
 
 * input complement on DVDD
 xinvn inb in avss avss sg13_lv_nmos w=0.74u l=0.13u  $ kit inv_1 sizes, one HV gate to drive
@@ -12,7 +12,9 @@ xinvp inb in dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u  $ kit inv_1 sizes
 * of overdrive. Each pull-down then sinks 84 uA against 23 uA from a latch
 * PMOS (ratio 3.7). With latch PMOS four times as wide it still flips in
 * about 10 ns at sf, mismatch included.
-xdown  nb g   avss avss sg13_hv_nmos w=2u l=0.45u    $ 84 uA at VGS 1.08 V, sf, -40 C
+* The replica shifter of pelta_core takes a narrower xdown, so that it flips
+* only above the DVDD at which every shifter can be written.
+xdown  nb g   avss avss sg13_hv_nmos w={wdown} l=0.45u $ 84 uA at VGS 1.08 V, sf, -40 C, at 2 um
 xdownb na inb avss avss sg13_hv_nmos w=2u l=0.45u    $ matched to xdown
 
 * off state

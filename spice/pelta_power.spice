@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
-* pelta_power.spice  Power-down control and VREF switch
+* pelta_power.spice  Power-down control, output release and VREF switch
 * ---------------------------------------------------------------------------
-.subckt pelta_power pd dvdd vref vs vw on off avdd avss
+.subckt pelta_power pd dvdd vref vs vw vout on off release hold ready
++ vbp vbpc vbnc vabp vabn avdd avss
 
 * ------------------------------------------------------------ PD complement
 xpdn   pdb   pd    avss  avss sg13_hv_nmos w=1u    l=0.45u
@@ -15,6 +16,10 @@ xsense sense dvdd  sn    avss sg13_hv_nmos w=4u    l=0.45u
 xsenpd sn    pdb   avss  avss sg13_hv_nmos w=4u    l=0.45u
 xweak  sense avss  avdd  avdd sg13_hv_pmos w=0.3u  l=60u
 xforce sense pdb   avdd  avdd sg13_hv_pmos w=1u    l=0.4u
+* The weak pull-up cannot follow an AVDD ramp, so the MIM capacitor carries
+* sense up with AVDD and the off state holds at any ramp rate. 0.15 pF
+* against about 10 fF of gate and junction charge on sense.
+xchold sense avdd             cap_cmim     w=10u   l=10u
 
 * ------------------------------------------------------------ on and off
 * on drives 30 shifter enables and the bias holds, off the shifter latches
@@ -22,6 +27,64 @@ xonn   on    sense avss  avss sg13_hv_nmos w=2u    l=0.45u
 xonp   on    sense avdd  avdd sg13_hv_pmos w=4u    l=0.4u
 xoffn  off   on    avss  avss sg13_hv_nmos w=2u    l=0.45u
 xoffp  off   on    avdd  avdd sg13_hv_pmos w=4u    l=0.4u
+
+* ------------------------------------------------------------ bias line sense
+* Each line is judged by a copy of the device it drives against a reference
+* of about 50 nA, so a line counts as in range once its copy carries about a
+* third of its working current. Each reference is a long PMOS with its gate
+* on AVSS, within about 15 % over the corners. Its channel charge pulled
+* nlines below AVSS through an AVDD ramp, so xnlh holds nlines high in the
+* off state. Ten shorter devices in series stalled the solver.
+*
+* Tail lines: plines is high once vbp, vbpc and vabp are all in range
+xsbp   ps1   vbp   avdd  avdd sg13_hv_pmos w=24u   l=8u     $ one tail unit
+xsbpc  ps2   vbpc  ps1   avdd sg13_hv_pmos w=24u   l=8u     $ one tail unit, half a unit in series
+xsabp  plines vabp ps2   avdd sg13_hv_pmos w=1u    l=1u     $ switch, two diode drops of drive
+xpren  prs   off   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ reference off in the off state
+xpref  nref  avss  prs   avdd sg13_hv_pmos w=0.3u  l=600u   $ 50 nA reference
+xnref  nref  nref  avss  avss sg13_hv_nmos w=1u    l=4u
+xnmir  plines nref avss  avss sg13_hv_nmos w=1u    l=4u     $ mirror of the reference
+xnrfh  nref  off   avss  avss sg13_hv_nmos w=1u    l=0.45u
+xplh   plines off  avss  avss sg13_hv_nmos w=1u    l=0.45u
+*
+* Cascode and class-AB lines: nlines is low once vbnc and vabn are in range
+xsbnc  ns1   vbnc  avss  avss sg13_hv_nmos w=1u    l=19u    $ one tail unit, as the cascode diode
+xsabn  nlines vabn ns1   avss sg13_hv_nmos w=1u    l=1u     $ switch, two diode drops of drive
+xnwk   nlines avss avdd  avdd sg13_hv_pmos w=0.3u  l=600u   $ 50 nA reference
+xnlh   nlines on   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ high in the off state
+
+* ------------------------------------------------------------ output release
+* hold stays high, and the buffer holds VOUT at AVSS with its output pair
+* off, until on is high, every bias line is in range and the replica shifter
+* (ready) has flipped. The sense nodes move at tens of nanoamperes, so they
+* first meet long inverters that cannot draw more than about a microampere
+* while they pass mid-rail.
+xplbn  plinesb plines avss avss sg13_hv_nmos w=0.3u l=4u
+xplbp  plinesb plines avdd avdd sg13_hv_pmos w=0.3u l=4u
+xplon  plok  plinesb avss  avss sg13_hv_nmos w=1u  l=0.45u
+xplop  plok  plinesb avdd  avdd sg13_hv_pmos w=2u  l=0.4u
+xnlbn  nlok  nlines  avss  avss sg13_hv_nmos w=0.3u l=4u
+xnlbp  nlok  nlines  avdd  avdd sg13_hv_pmos w=0.3u l=4u
+xhdn1  hold  on      hd1   avss sg13_hv_nmos w=1u  l=0.45u
+xhdn2  hd1   plok    hd2   avss sg13_hv_nmos w=1u  l=0.45u
+xhdn3  hd2   nlok    hd3   avss sg13_hv_nmos w=1u  l=0.45u
+xhdn4  hd3   ready   avss  avss sg13_hv_nmos w=1u  l=0.45u
+xhdp1  hold  on      avdd  avdd sg13_hv_pmos w=1u  l=0.4u
+xhdp2  hold  plok    avdd  avdd sg13_hv_pmos w=1u  l=0.4u
+xhdp3  hold  nlok    avdd  avdd sg13_hv_pmos w=1u  l=0.4u
+xhdp4  hold  ready   avdd  avdd sg13_hv_pmos w=1u  l=0.4u
+xreln  release hold  avss  avss sg13_hv_nmos w=1u  l=0.45u
+xrelp  release hold  avdd  avdd sg13_hv_pmos w=2u  l=0.4u
+
+* ------------------------------------------------------------ output clamp
+* Below about 1.2 V of AVDD the buffer's own pull-up of its output PMOS gate
+* cannot follow a 1 us ramp, and that PMOS lifted VOUT by about 50 mV. The
+* clamp is ten times the buffer's own pull-down. A MIM capacitor from its
+* gate to AVDD held VOUT lower still, but left the gate without a DC path
+* in the operating point with every supply at 0 V at -40 C.
+xclamp vout  clampg avss avss sg13_hv_nmos w=20u  l=0.45u ng=4
+xclp   clampg release avdd avdd sg13_hv_pmos w=1u l=0.4u
+xcln   clampg release avss avss sg13_hv_nmos w=1u l=0.45u
 
 * ------------------------------------------------------------ VREF switch
 * The gate inverter runs from VREF, so the switch stays open while AVDD is

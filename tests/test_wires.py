@@ -16,8 +16,8 @@ x2 mid b avss blk
 
 def test_every_load_of_the_core_sits_on_one_of_its_nets():
     lines = [line for line in wire_loads().splitlines() if line.startswith("xwire")]
-    assert len(lines) == 65
-    assert sum(" xcore." in line for line in lines) == 64
+    assert len(lines) == 68
+    assert sum(" xcore." in line for line in lines) == 67
 
 
 def test_the_core_holds_no_wire_load():
