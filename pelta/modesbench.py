@@ -127,9 +127,10 @@ def powerup_lines(time, waves, held):
 
 def release_time(time, release, avdd):
     """Seconds from the end of the supply ramp to the first rise of the
-    release line past half of AVDD."""
-    time, release = np.asarray(time, dtype=float), np.asarray(release, dtype=float)
-    risen = np.nonzero((release > np.asarray(avdd) / 2) & (time >= topbench.RAMP[0]))[0]
+    release line past half of AVDD, once AVDD has reached DRIVE_LEVEL;
+    negative for a release during the ramp."""
+    time, release, avdd = (np.asarray(values, dtype=float) for values in (time, release, avdd))
+    risen = np.nonzero((release > avdd / 2) & (avdd >= DRIVE_LEVEL))[0]
     if len(risen) == 0:
         raise ValueError("the output is never released")
     return float(time[risen[0]] - topbench.RAMP[1])
@@ -187,7 +188,9 @@ def slow_dvdd(folder, environment, name, points, stop):
     others = [line for line in supplies("{vdd}", "0", ramped=True) if not line.startswith("vdvdd")]
     body = [*others, "vdvdd dvdd 0 pwl(" + " ".join(f"{time:g} {level}" for time, level in points) + ")",
             *topbench.held_inputs(), "vpd pd 0 0"]
-    time, waves = transient(folder, environment, name, body, stop, RELEASE_NODES, 0.5e-6)
+    # With steps of up to 0.5 us both cases stopped at tt with "Timestep too
+    # small" at the decoder output tap0, a few microseconds into the run.
+    time, waves = transient(folder, environment, name, body, stop, RELEASE_NODES, 0.1e-6)
     vout_max = powerup.peak(time, waves["v(vout)"], 0.0, stop)
     high = waves["v(xmacro.xcore.release)"] > waves["v(avdd)"] / 2
     released = np.nonzero(~high[:-1] & high[1:])[0] + 1

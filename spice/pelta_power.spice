@@ -29,17 +29,17 @@ xoffn  off   on    avss  avss sg13_hv_nmos w=2u    l=0.45u
 xoffp  off   on    avdd  avdd sg13_hv_pmos w=4u    l=0.4u
 
 * ------------------------------------------------------------ bias line sense
-* Each line is judged by a copy of the device it drives against a reference
-* of about 50 nA, so a line counts as in range once its copy carries about a
-* third of its working current. Each reference is a long PMOS with its gate
-* on AVSS, within about 15 % over the corners. Its channel charge pulled
-* nlines below AVSS through an AVDD ramp, so xnlh holds nlines high in the
-* off state. Ten shorter devices in series stalled the solver.
+* Each line is judged by a copy of the devices it drives against a
+* reference of about 50 nA, so a line counts as in range once its copy
+* carries a tenth of its working current or more. Each reference is a long
+* PMOS with its gate on AVSS, within about 15 % over the corners. Its
+* channel charge pulled nlines below AVSS through an AVDD ramp, so xnlh
+* holds nlines high in the off state. Ten shorter devices in series stalled
+* the solver.
 *
-* Tail lines: plines is high once vbp, vbpc and vabp are all in range
-xsbp   ps1   vbp   avdd  avdd sg13_hv_pmos w=24u   l=8u     $ one tail unit
-xsbpc  ps2   vbpc  ps1   avdd sg13_hv_pmos w=24u   l=8u     $ one tail unit, half a unit in series
-xsabp  plines vabp ps2   avdd sg13_hv_pmos w=1u    l=1u     $ switch, two diode drops of drive
+* Tail lines: plines is high once vbp and vbpc are in range
+xsbp   ps1   vbp   avdd  avdd sg13_hv_pmos w=72u   l=8u     $ three tail units
+xsbpc  plines vbpc ps1   avdd sg13_hv_pmos w=72u   l=8u     $ three tail units, 1.5 in series
 xpren  prs   off   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ reference off in the off state
 xpref  nref  avss  prs   avdd sg13_hv_pmos w=0.3u  l=600u   $ 50 nA reference
 xnref  nref  nref  avss  avss sg13_hv_nmos w=1u    l=4u
@@ -47,18 +47,27 @@ xnmir  plines nref avss  avss sg13_hv_nmos w=1u    l=4u     $ mirror of the refe
 xnrfh  nref  off   avss  avss sg13_hv_nmos w=1u    l=0.45u
 xplh   plines off  avss  avss sg13_hv_nmos w=1u    l=0.45u
 *
-* Cascode and class-AB lines: nlines is low once vbnc and vabn are in range
-xsbnc  ns1   vbnc  avss  avss sg13_hv_nmos w=1u    l=19u    $ one tail unit, as the cascode diode
-xsabn  nlines vabn ns1   avss sg13_hv_nmos w=1u    l=1u     $ switch, two diode drops of drive
+* Cascode line: nlines is low once vbnc is in range
+xsbnc  nlines vbnc avss  avss sg13_hv_nmos w=3u    l=19u    $ three tail units, as the cascode diode
 xnwk   nlines avss avdd  avdd sg13_hv_pmos w=0.3u  l=600u   $ 50 nA reference
 xnlh   nlines on   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ high in the off state
 
+* ------------------------------------------------------------ class-AB lines
+* The buffer's own hold keeps ga at AVDD and gb at AVSS through devices of
+* 1 um. Once vabn and vabp reach their levels, the class-AB pair joins ga
+* to gb and overpowers them: both output devices conduct, and with the bias
+* running under hold AVDD drew 1.9 mA into the clamp at slow. So the two
+* lines are held at their off levels until release; each leg gives one tail
+* unit, and they reach their levels in about 1 us after release.
+xhabn  vabn  hold  avss  avss sg13_hv_nmos w=1u    l=0.45u
+xhabp  vabp  release avdd avdd sg13_hv_pmos w=1u   l=0.4u
+
 * ------------------------------------------------------------ output release
 * hold stays high, and the buffer holds VOUT at AVSS with its output pair
-* off, until on is high, every bias line is in range and the replica shifter
-* (ready) has flipped. The sense nodes move at tens of nanoamperes, so they
-* first meet long inverters that cannot draw more than about a microampere
-* while they pass mid-rail.
+* off, until on is high, the tail and cascode lines are in range and the
+* replica shifter (ready) has flipped. The sense nodes move at tens of
+* nanoamperes, so they first meet long inverters that cannot draw more
+* than about a microampere while they pass mid-rail.
 xplbn  plinesb plines avss avss sg13_hv_nmos w=0.3u l=4u
 xplbp  plinesb plines avdd avdd sg13_hv_pmos w=0.3u l=4u
 xplon  plok  plinesb avss  avss sg13_hv_nmos w=1u  l=0.45u

@@ -151,3 +151,17 @@ def test_closed_switches_follow_a_ramping_avdd():
     assert modesbench.closed_switches([low], [lagging], avdd) == 1
     # against the final AVDD alone, the tracking gate would count as closed
     assert modesbench.closed_switches([low], [tracking], 3.3) == 1
+
+
+def test_release_time_ignores_an_avdd_too_low_to_drive():
+    time = np.linspace(0, 10e-6, 1001)
+    avdd = np.clip((time - 0.1e-6) / 1e-6, 0, 1) * 3.3
+    # the release line sits at AVDD / 2 + 1 mV from the start, as at an
+    # AVDD of a few millivolts, and rises at 5 us
+    early = np.where(time < 5e-6, avdd / 2 + 1e-3, avdd)
+    assert modesbench.release_time(time, early, avdd) == pytest.approx(
+        (0.1e-6 + modesbench.DRIVE_LEVEL / 3.3 * 1e-6) - topbench.RAMP[1], abs=2e-8)
+    late = np.where(time < 5e-6, 0.0, avdd)
+    assert modesbench.release_time(time, late, avdd) == pytest.approx(5e-6 - topbench.RAMP[1], abs=2e-8)
+    with pytest.raises(ValueError):
+        modesbench.release_time(time, np.zeros_like(time), avdd)
