@@ -27,7 +27,7 @@ HELD = 1994
 # at the edges that take and decode the code. Every case starts from supply
 # ramps, since an operating point of the whole macro costs minutes of gmin
 # stepping at -40 C. PD_HIGH leaves the power-up, whose output is held until
-# the bias lines are in range, 11 us to reach the held level.
+# the bias lines are in range, about 12 us to reach the held level.
 LOAD_EDGE = 1
 PD_HIGH, PD_LOW, PD_STOP = 13e-6, 17e-6, 29e-6
 IDLE = (15e-6, 16.9e-6)
