@@ -207,13 +207,9 @@ def main(case):
     if case == "pd":
         power_down(folder, environment, vdd, dvdd)
     elif case == "supplies":
-        # two transients at once, one thread each; the figures are printed
-        # once both have ended, so that their lines never interleave
-        with ThreadPoolExecutor(2) as pool:
-            first = pool.submit(avdd_first, folder, environment, vdd, dvdd)
-            second = pool.submit(dvdd_first, folder, environment, dvdd)
-            print(first.result())
-            print(second.result())
+        print(avdd_first(folder, environment, vdd, dvdd))
+    elif case == "avddoff":
+        print(dvdd_first(folder, environment, dvdd))
     elif case == "slow":
         ramp = [(0, 0), (SLOW_RAMP[0], 0), (SLOW_RAMP[1], "{dvdd}")]
         sag = [(0, 0), (topbench.RAMP[0], 0), (topbench.RAMP[1], "{dvdd}"),
@@ -224,13 +220,13 @@ def main(case):
             print(first.result())
             print(second.result())
     else:
-        raise ValueError(f"no case {case!r}: pd, supplies or slow")
+        raise ValueError(f"no case {case!r}: pd, supplies, avddoff or slow")
 
 
 if __name__ == "__main__":
     try:
         if len(sys.argv) != 2:
-            raise ValueError("usage: python3 -m pelta.modesbench pd|supplies|slow")
+            raise ValueError("usage: python3 -m pelta.modesbench pd|supplies|avddoff|slow")
         main(sys.argv[1])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"modes bench: {error}")
