@@ -12,8 +12,12 @@ rref    vref_src vref  100
 * ---------------------------------------------------------------- array
 * The string reaches VREF through the macro's VREF switch, whose resistance
 * scales every level, and its wells are fed as in the macro.
-* Its output release is unused here, so the bias inputs sit at their off levels.
-xpower 0 dvdd vref vs vw vout on off release hold 0 avdd avdd 0 avdd 0 avdd 0 pelta_power
+* Its output release is unused here. Its inputs hold it released, with the
+* bias lines in range and the replica flipped, so that no node of its logic
+* floats between devices that are off: one mismatch sample at tt lost its
+* operating point at such a node with the lines at their off levels.
+vbline  bline    0     {vdd - 1}
+xpower 0 dvdd vref vs vw 0 on off release hold avdd bline bline dvdd avdd 0 avdd 0 pelta_power
 xa vs ca cb vl vh m0 m1 m2 m3 m4 m5 m6 m7 mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16

@@ -95,6 +95,7 @@ rdrive29 drive29 lsbf 2k
 * Starting guesses for the off detector and the VREF switch: without them
 * the first operating point can fail its gmin and source stepping.
 .nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5
++ v(xcore.release)={vdd} v(xcore.hold)=0 v(xcore.ready)={vdd}
 
 .control
 set filetype=ascii

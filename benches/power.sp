@@ -13,6 +13,7 @@
 * Starting guesses for the off detector and the VREF switch: without them
 * the first operating point can fail its gmin and source stepping.
 .nodeset v(xcore.on)={vdd} v(xcore.off)=0 v(xcore.xpower.sense)=0 v(xcore.xpower.vgate)=0 v(xcore.xpower.pdb)={vdd} v(xcore.vs)=2.49 v(xcore.vw)=2.5
++ v(xcore.release)={vdd} v(xcore.hold)=0 v(xcore.ready)={vdd}
 
 * ------------------------------------------------------------ macro
 xcore vref ibias vout 0

@@ -67,7 +67,8 @@ def nodesets(prefix="xcore"):
     instance PREFIX: without them the first operating point can fail its gmin
     and source stepping. Supplies at AVSS at the start take none."""
     return (f".nodeset v({prefix}.on)={{vdd}} v({prefix}.off)=0 v({prefix}.xpower.sense)=0"
-            f" v({prefix}.xpower.vgate)=0 v({prefix}.xpower.pdb)={{vdd}} v({prefix}.vs)=2.49 v({prefix}.vw)=2.5")
+            f" v({prefix}.xpower.vgate)=0 v({prefix}.xpower.pdb)={{vdd}} v({prefix}.vs)=2.49 v({prefix}.vw)=2.5"
+            f" v({prefix}.release)={{vdd}} v({prefix}.hold)=0 v({prefix}.ready)={{vdd}}")
 
 
 # Estimated wire loads of the core level, named through a core placed as xcore
