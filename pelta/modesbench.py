@@ -33,6 +33,9 @@ PD_HIGH, PD_LOW, PD_STOP = 13e-6, 17e-6, 29e-6
 IDLE = (15e-6, 16.9e-6)
 HELD_WINDOW = 1e-6
 
+# AVDD peak at PD entry
+ENTRY_WINDOW = 0.5e-6
+
 # Supply-state cases: the supplies ramp up over topbench.RAMP, and the off
 # state is read over STATE. With AVDD first, DVDD follows over DVDD_RAMP,
 # and the working VREF current is read over WORKING; the output and the
@@ -87,6 +90,12 @@ def mean(time, value, start, stop):
     return settling.mean_between(time, value, start, stop)
 
 
+def entry_peak(time, current):
+    """Largest CURRENT, positive into the AVDD pin, over ENTRY_WINDOW from
+    the rise of PD."""
+    return powerup.peak(time, current, PD_HIGH, PD_HIGH + ENTRY_WINDOW)
+
+
 def power_down(folder, environment, vdd, dvdd):
     """Power-up with code 0 held in reset, HELD loaded, then PD entry and
     exit, with the IBIAS sink running."""
@@ -104,6 +113,7 @@ def power_down(folder, environment, vdd, dvdd):
     print(f"pd_avdd_na = {avdd_idle * 1e9:.4f}\npd_vref_na = {vref_idle * 1e9:.4f}")
     print(f"pd_current_na = {(abs(avdd_idle) + abs(vref_idle)) * 1e9:.4f}\npd_vout_mv = {vout_idle * 1e3:.4f}")
     print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"pd_entry_peak_ua = {entry_peak(time, iavdd) * 1e6:.4f}")
     print(powerup_lines(time, waves, held))
 
 

@@ -51,6 +51,23 @@ xplh   plines off  avss  avss sg13_hv_nmos w=1u    l=0.45u
 xsbnc  nlines vbnc avss  avss sg13_hv_nmos w=3u    l=19u    $ three tail units, as the cascode diode
 xnwk   nlines avss avdd  avdd sg13_hv_pmos w=0.3u  l=600u   $ 50 nA reference
 xnlh   nlines on   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ high in the off state
+*
+* Through a fast AVDD ramp the references are dead (nref and nlines sit
+* below AVSS on the references' channel charge) while the copies' gates lag
+* AVDD, so both lines read in range. A MIM capacitor from AVDD into a
+* resistor to AVSS senses the ramp: slope passes mid-rail only while AVDD
+* rises faster than about 1 V/us, and holds plines low and nlines high until
+* it has decayed, 0.4 to 0.8 us after a 1 us ramp, when the references have
+* recovered. A 10 us ramp lifts slope by about 0.6 V and leaves the lines
+* alone. The resistor gives slope its DC path for the first operating point.
+xslc   slope avdd             cap_cmim     w=26u   l=26u            $ 1 pF
+xslr   slope avss  avss       rhigh        w=0.5u  l=500u           $ about 1.5 MOhm, 1.5 us with xslc
+xstn   steady slope avss avss sg13_hv_nmos w=0.3u  l=4u             $ slope moves slowly, so little crowbar
+xstp   steady slope avdd avdd sg13_hv_pmos w=0.3u  l=4u
+xsln   sloped steady avss avss sg13_hv_nmos w=1u   l=0.45u
+xslp   sloped steady avdd avdd sg13_hv_pmos w=2u   l=0.4u
+xplr   plines sloped avss avss sg13_hv_nmos w=1u   l=0.45u
+xnlr   nlines steady avdd avdd sg13_hv_pmos w=1u   l=0.4u
 
 * ------------------------------------------------------------ class-AB lines
 * The buffer's own hold keeps ga at AVDD and gb at AVSS through devices of
@@ -92,8 +109,18 @@ xrelp  release hold  avdd  avdd sg13_hv_pmos w=2u  l=0.4u
 * gate to AVDD held VOUT lower still, but left the gate without a DC path
 * in the operating point with every supply at 0 V at -40 C.
 xclamp vout  clampg avss avss sg13_hv_nmos w=20u  l=0.45u ng=4
-xclp   clampg release avdd avdd sg13_hv_pmos w=1u l=0.4u
-xcln   clampg release avss avss sg13_hv_nmos w=1u l=0.45u
+xclp   clampg delayed avdd avdd sg13_hv_pmos w=1u l=0.4u
+xcln   clampg delayed avss avss sg13_hv_nmos w=1u l=0.45u
+*
+* At PD entry the clamp pulled VOUT down within 10 ns, and through the
+* compensation capacitor that dragged the output PMOS gate down while xoffa
+* was still pulling it up, so that PMOS drew about 0.8 mA into the clamp.
+* The clamp therefore turns on only once the delayed copy of release has
+* fallen, about 80 ns after hold rises, and turns off at once when release
+* rises. Through a ramp hold is high from the start and delayed stays low.
+xdlp   delayed hold  avdd  avdd sg13_hv_pmos w=1u    l=0.4u
+xdln   delayed hold  avss  avss sg13_hv_nmos w=0.3u  l=40u     $ starved, sets the delay with xdlc
+xdlc   delayed avss             cap_cmim     w=7u    l=7u      $ 75 fF
 
 * ------------------------------------------------------------ VREF switch
 * The gate inverter runs from VREF, so the switch stays open while AVDD is

@@ -165,3 +165,41 @@ def test_release_time_ignores_an_avdd_too_low_to_drive():
     assert modesbench.release_time(time, late, avdd) == pytest.approx(5e-6 - topbench.RAMP[1], abs=2e-8)
     with pytest.raises(ValueError):
         modesbench.release_time(time, np.zeros_like(time), avdd)
+
+
+def spikes(heights, times):
+    """An idle AVDD current of 20 uA with a 10 ns triangle of each height at each time."""
+    time = np.linspace(0, modesbench.PD_STOP, 290001)
+    current = np.full_like(time, 20e-6)
+    for height, at in zip(heights, times):
+        current += height * np.clip(1 - np.abs(time - at) / 10e-9, 0, None)
+    return time, current
+
+
+def test_entry_peak_reads_the_spike_after_pd_rises():
+    entry = modesbench.PD_HIGH + 20e-9
+    time, current = spikes([4e-3], [entry])
+    assert modesbench.entry_peak(time, current) == pytest.approx(4.02e-3, rel=1e-3)
+
+
+def test_entry_peak_ignores_the_power_up_and_the_wake():
+    inside = modesbench.PD_HIGH + 20e-9
+    time, current = spikes([2e-3, 1e-4, 3e-3], [5e-6, inside, modesbench.PD_LOW + 50e-9])
+    assert modesbench.entry_peak(time, current) == pytest.approx(1.2e-4, rel=1e-2)
+
+
+def test_entry_peak_takes_the_higher_of_two_spikes_in_either_order():
+    early, late = modesbench.PD_HIGH + 20e-9, modesbench.PD_HIGH + 300e-9
+    for heights in ([1e-3, 3e-3], [3e-3, 1e-3]):
+        time, current = spikes(heights, [early, late])
+        assert modesbench.entry_peak(time, current) == pytest.approx(3.02e-3, rel=1e-3)
+
+
+def test_entry_peak_fails_on_a_short_or_garbled_waveform():
+    time, current = spikes([1e-3], [modesbench.PD_HIGH + 20e-9])
+    short = time < modesbench.PD_HIGH + 0.2e-6
+    with pytest.raises(ValueError):
+        modesbench.entry_peak(time[short], current[short])
+    current[np.searchsorted(time, modesbench.PD_HIGH + 0.1e-6)] = float("nan")
+    with pytest.raises(ValueError):
+        modesbench.entry_peak(time, current)
