@@ -57,11 +57,12 @@ xnlh   nlines on   avdd  avdd sg13_hv_pmos w=1u    l=0.4u   $ high in the off st
 * AVDD, so both lines read in range. A MIM capacitor from AVDD into a
 * resistor to AVSS senses the ramp: slope passes mid-rail only while AVDD
 * rises faster than about 1 V/us, and holds plines low and nlines high until
-* it has decayed, 0.4 to 0.8 us after a 1 us ramp, when the references have
-* recovered. A 10 us ramp lifts slope by about 0.6 V and leaves the lines
-* alone. The resistor gives slope its DC path for the first operating point.
+* it has decayed, roughly 0.6 us (fast) to 1.4 us (tt) after a 1 us ramp.
+* nref is back within 0.1 V of its level 0.2 us after the ramp. A 10 us ramp
+* lifts slope by under 1 V and leaves the lines alone. The resistor gives
+* slope its DC path for the first operating point.
 xslc   slope avdd             cap_cmim     w=26u   l=26u            $ 1 pF
-xslr   slope avss  avss       rhigh        w=0.5u  l=500u           $ about 1.5 MOhm, 1.5 us with xslc
+xslr   slope avss  avss       rhigh        w=0.5u  l=800u           $ about 2.7 us with xslc at tt, 1.6 us at fast
 xstn   steady slope avss avss sg13_hv_nmos w=0.3u  l=4u             $ slope moves slowly, so little crowbar
 xstp   steady slope avdd avdd sg13_hv_pmos w=0.3u  l=4u
 xsln   sloped steady avss avss sg13_hv_nmos w=1u   l=0.45u
