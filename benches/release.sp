@@ -56,4 +56,7 @@ rstring vs    0 122k
 .meas tran release_dvdd find v(dvdd) when v(release)={vdd/2} rise=1
 .meas tran ready_margin_mv   param='1e3*(ready_dvdd - written_dvdd)'
 .meas tran release_margin_mv param='1e3*(release_dvdd - written_dvdd)'
+* The off state through the AVDD ramp, before DVDD comes: on stays low
+.meas tran ramp_on_peak max v(on) from=0 to=9u
+.meas tran ramp_on_mv   param='1e3*ramp_on_peak'
 .end

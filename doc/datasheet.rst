@@ -226,7 +226,7 @@ breaks the raw DAC's structure, as a wrong reading or a tester with two code bit
      - six times the model's spread over mismatch (0.22 mV rms) and 60 uV of tester noise
 
 The spreads come from the model bench's trim-condition transfers of 50 mismatch samples (design
-notes, 1.44). A whole segment read 1.65 mV (0.94 LSB) or more off, as a tester range change
+notes, 1.46). A whole segment read 1.65 mV (0.94 LSB) or more off, as a tester range change
 between segments gives, is refused; smaller shifts cannot be told apart from mismatch. The codes
 below the ISB step that holds the level nearest 0.1 V, and above the one that holds the
 level nearest 1.9 V, are not checked, because the buffer floors near ground. The model bench of

@@ -544,6 +544,137 @@ gmin stepping at 18 of the 68 points after the first) that still take gmin stepp
 clock edges in the glitch bench, whose time goes to the decoder's edges (about a thousand time
 points for each code loaded).
 
+1.41 Glitch bench on every kind of step
+---------------------------------------
+
+The glitch rows judged only the steps that change the ISB code, 91 of the quiet map's 1023, and
+the bench ran one of them at slow and fast. The steps that change the LSB code alone (925) were
+judged by no row, the major carry (LSB code 7 to 8, where all four binary groups switch at once)
+among them. The bench now runs at every corner the quiet map's first ISB step of each parity,
+its ISB step from LSB code 15 to 0, where the fixed unit alone changes conductor, its change of
+segment at the middle boundary, its major carry with the ISB code even and odd, a step of one
+binary group, and the nearest-level map's boundary steps of the other kinds, each up and back.
+Rows glitch_lsb_excursion and glitch_lsb_area hold the LSB-only steps to the limits of the ISB
+rows.
+
+With the top level's gate decoder a pair of steps took about 200 s of CPU at slow (411 s for two
+pairs, ``signoff sim signoff/pelta.toml glitch --corner slow``), most of it at the flip-flops'
+own edges, so the ten pairs would have taken about 2000 s a corner. The same two pairs through
+the decoder's RTL in Icarus, behind the kit inverters of the core-level benches, took 66 s, and
+read 0.699 mV against 0.721 mV on the ISB step, 55.9 mV against 55.4 mV on the boundary step and
+0.529 mV against 0.541 mV at the VREF pin. The typical corner keeps the gate decoder for the
+first four pairs (the ISB step, the fixed-unit step, the quiet boundary step and the even carry),
+two a transient; every other pair, and every pair at slow and fast, runs through the RTL, three a
+transient. The bench then took 1062 s of CPU at tt (450 s wall) and 388 s at slow (121 s wall),
+against about 1800 s and 1000 s before. The carry reads 0.777 mV and 0.094 nV s at tt through
+the gate decoder, and 0.717 mV and 0.082 nV s at slow.
+
+The first run of the new plan stopped with "the stretch 6.2e-06 s to 6.5e-06 s lies outside the
+waveform": a transient of one pair ended at the stop time as the deck printed it, which lay a
+rounding step below the one computed. The stop time is now taken as printed.
+
+1.42 Amplifier at 20 uA
+-----------------------
+
+AVDD drew 25.1 uA at tt, over the 20 uA the amplifier is now budgeted. Three cuts bring it to
+19.26 uA (power bench at code 1024, ``signoff sim signoff/pelta.toml power --corner tt
+--samples 0``, schematic blocks with the extracted array): the tails to five sixths of a pin
+unit (W 20 um, L 8 um), the folding sinks to 16.5 pin units a side (33 fingers), and the output
+pair to 18 fingers, which idles at 6.09 uA. The class-AB control pair drops to 5 fingers and the
+top mirror sources to W 16 um, near their densities at the lower branch current. Each folding
+sink carries the whole tail current and 0.75 uA more at tt, 0.68 uA at slow and 0.82 uA at fast,
+so a full slew leaves the cascode on.
+
+The split at tt is given below, from the margins bench at VOUT 1.0 V for the branches and the
+power bench for the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Before (uA)
+     - Budget (uA)
+     - Now (uA)
+   * - IBIAS pin reference
+     - 2.26
+     - 2.3
+     - 2.26
+   * - Tails, 16 units
+     - 4.53
+     - 3.85
+     - 3.77
+   * - Folding branches from the top mirror
+     - 6.43
+     - 5.05
+     - 5.28
+   * - Output stage idle
+     - 10.05
+     - 6.3
+     - 6.09
+   * - Monticelli and bias legs
+     - 1.42
+     - 1.4
+     - 1.42
+   * - Off detector and the rest of the macro
+     - 0.45
+     - 0.6
+     - 0.43
+   * - AVDD
+     - 25.14
+     - 19.5
+     - 19.26
+
+The compensation was derived again. The unity-gain frequency is the pairs' transconductance
+over the cascode capacitor xccn and the slew the whole tail over the same capacitor, so the
+full-scale settling scales as xccn over the tail current. With the smaller tail, settling at slow
+rises from 2.39 us to about 2.8 us, the most that the 3 us budget allows, so xccn stays at
+3.2 pF. The output pole (output transconductance over 10 pF) falls with the idle current. A sweep
+of ten variants at the worst crossing (ss_bcs: ss, -40 C, 3.0 V, best-case passives) showed that
+a larger xccn buys phase margin but almost no gain margin, and that a larger Miller capacitor
+xcm from VOUT to the output PMOS gate buys gain margin at the cost of phase margin and settling.
+xcm of 1.3 pF (against 1.2 pF) keeps the slow settling under 2.9 us with the most gain margin at
+that crossing: 10.75 dB and 64.9 deg there (loop bench, schematic). One more output finger
+would buy both margins for about 0.35 uA and was left out to keep room under 20 uA for the
+release sensing of 1.43.
+
+Three slips were met on the way. With 32 sink fingers each sink carried only 0.54 uA above the
+tail at slow, because the sink copies its diode at a drain near 0.2 V, which shortens the copy
+cold and slow (1.91 against a nominal 2); 33 fingers give 0.68 uA. The tails were first cut by
+length (L 9.4 um), which adds 18 % of gate area on vbp that the IBIAS sink must pull down at
+every wake-up; the width was cut instead, for about 10 % more current mismatch per unit. At ss,
+85 C, 3.0 V the best-case passives read 11.88 dB and 69.2 deg against 12.45 dB and 73.0 deg with
+worst-case ones, so that crossing (ss_hot_low) is planned with best-case passives.
+
+@POWERNOTES@
+
+1.46 Trim tolerances of span and overlap
+----------------------------------------
+
+The trim's structure check held every segment's span and every overlap to 4.92 mV (a quarter of
+an ISB step) from the median of the other segments', so a whole segment read 4 mV (2.3 LSB) off,
+as a tester range change between segments gives, was accepted: segment 4 of the good case 1 read
+4 mV low moves its two overlaps by 4.32 mV and 4.09 mV. The tolerance assumed 0.1 mV rms of
+mismatch per span. The model bench's trim-condition transfers (model, extracted array) give
+0.315 mV rms for a span and 0.213 mV rms for an overlap over 50 transfers, the worst 1.14 mV and
+0.63 mV. Samples 1 to 10 draw the same mismatch at tt, slow and fast (span 327.9, 327.9 and
+328.2 uV rms), so 20 further parts were drawn at tt with ``--seed 1`` and ``--seed 2``. Each
+tolerance is now six times its spread, rounded up to 0.32 mV and 0.22 mV, and 60 uV for the
+tester's noise (the two levels of a difference carry up to 30 uV each after averaging): 1.98 mV
+for a span and 1.38 mV for an overlap. With 13 such checks on a part, six sigma keeps the chance
+of refusing a good part under 1 in 10^7 if the spread is normal. A whole segment read 1.65 mV
+(0.94 LSB) or more off is refused on every one of the 30 independent parts at tt, and all 122
+transfers of the runs pass. The runs were ``signoff sim signoff/pelta.toml model --corner C
+--samples 10 -j 1`` at tt, slow and fast and at tt with the two seeds, summarised by
+``tools/trim_spread.py``. The far-level (2 LSB) and fall (60 uV) checks stay as they were: the
+model reaches 0.023 LSB on the far check, but the synthetic good cases, built with interpolator
+bows of up to 0.3 LSB, reach 0.091 LSB.
+
+A model run at slow stopped in every sample with a NameError, because pelta/trim.py, which the
+installed project imports from the work tree, was being edited while it ran. The run was
+repeated.
+
+@TIMENOTES@
+
 2. Recorded runs
 ================
 
