@@ -645,7 +645,94 @@ every wake-up; the width was cut instead, for about 10 % more current mismatch p
 85 C, 3.0 V the best-case passives read 11.88 dB and 69.2 deg against 12.45 dB and 73.0 deg with
 worst-case ones, so that crossing (ss_hot_low) is planned with best-case passives.
 
-@POWERNOTES@
+1.43 Off state through the supply ramps
+---------------------------------------
+
+The off detector's sense node rose through its weak pull-up alone (about 0.5 uA), so with DVDD
+absent the macro was on for about 0.7 us of a 1 us AVDD ramp: VOUT followed AVDD to 1.1 V to
+1.65 V, AVDD drew over 200 uA and VREF twice its working current, while the supply rows read a
+window after the ramp. A 0.15 pF MIM capacitor (xchold) from the sense node to AVDD now carries
+it up with AVDD at any ramp rate, and the pull-up holds it afterwards. The supplies bench reads
+its rows from the first ramp on, and the release bench reads the on line through a 1 us AVDD
+ramp with DVDD absent (row powerup_off_held): 32 mV at tt, 36 mV at slow and 27 mV at fast,
+against 2.08 V, 1.96 V and 2.19 V with the capacitor left out (``signoff sim
+signoff/pelta.toml release --corner C --samples 0``, schematic).
+
+Below about 1.2 V of AVDD the buffer's own pull-up of its output PMOS gate (1 um) cannot follow
+a 1 us ramp, and that PMOS lifted VOUT to 53.6 mV at tt with DVDD absent. A clamp NMOS of 20 um
+(ten times the buffer's own pull-down) from VOUT to AVSS in pelta_power is on until the output
+is released.
+
+1.44 Output held until the macro can work
+-----------------------------------------
+
+With every supply ramped in 1 us and code 0 held in reset, VOUT rose to 2.14 V to 2.79 V for
+about 4 us, because the buffer shared the off state with the bias and ran as soon as DVDD was
+up, while the 2 uA IBIAS sink was still pulling about 10 pF of tail and reference gates down from
+AVDD. A slow DVDD ramp released the off state at 0.67 V (slow) and 0.43 V (fast), below the 0.80 V
+and 0.57 V at which a shifter can be written, so every switch stayed open for over 120 us of a
+1 ms ramp and VOUT returned to the last tap. The buffer now takes hold and release from
+pelta_power, while the bias and the shifters keep on and off. Hold stays high, with the output
+pair off and VOUT clamped, until on is high, the tail lines vbp and vbpc and the cascode line
+vbnc are in range, and a replica level shifter has flipped. Each line is judged by a copy of
+three tail units against a 50 nA reference (a PMOS of W 0.3 um and L 600 um with its gate on
+AVSS), so a line counts once its copy carries about a tenth of its working current. The replica
+is a pelta_levelshift with half the pull-down width (parameter wdown), input on DVDD, held by off
+as the others. In the release bench (AVDD first, DVDD over 1 ms) it flips 70.0 mV (tt), 69.2 mV
+(slow) and 63.8 mV (fast) above the DVDD at which a shifter is written (row release_replica at
+slow and fast), and 53.2 mV to 85.7 mV over 10 mismatch samples at slow. The sensing draws
+0.155 uA at tt.
+
+Six slips were met on the way:
+
+- With the bias running under hold, the class-AB lines reached their levels and the class-AB
+  pair joined the held output gates, overpowering the buffer's 1 um hold devices: both output
+  devices conducted into the clamp, 1.9 mA at slow, and the run stalled. vabn and vabp are held
+  at their off levels until release, so they are not among the sensed lines.
+- The first references (L 1000 um) drew their channel charge partly from the sense node as
+  AVDD ramped, which went to -0.76 V and then crossed mid-rail at 30 nA; the inverter after it
+  drew crowbar current, and the pd case read 64 uA with PD high (row pd_current, 100 nA). The
+  references are L 600 um, the sense nodes are held in the off state, and the first inverter
+  after each is a long one (W 0.3 um, L 4 um).
+- A reference of ten PMOS of L 60 um in series stopped every run of the release bench with
+  "Timestep too small"; one device of L 600 um does not. The cause is not known.
+- A MIM capacitor from the clamp's gate to AVDD held VOUT to 21.3 mV at tt, but the gate then had
+  no DC path, and the first operating point at slow, with every supply at 0 V, failed and fell
+  back to a transient one. It was left out.
+- At fast both references are dead through a 1 us ramp, their channel charge pulls nref to
+  -0.40 V and the cascode sense node to -0.61 V, and the tail sense node charges from its copies,
+  whose gates lag AVDD. Both lines read in range, the output was released from 1.00 us to
+  1.65 us and VOUT reached 178 mV with code 0 held. A ramp sensor (a 1 pF MIM capacitor from AVDD
+  into 1.5 MOhm of rhigh) now holds both sense nodes on their out-of-range side while AVDD rises
+  faster than about 1 V/us, so the lines are judged from that side once the references work.
+  It draws no idle current and does not move at PD exit. VOUT at fast then reaches 25.7 mV, the
+  rise of 1.45, and the release comes 3.98 us after the ramp.
+- At PD entry the clamp pulled VOUT down within 10 ns while the output PMOS was still on, and AVDD
+  drew about 0.8 mA for 4 ns (tt). The clamp's gate now follows a copy of release that falls in
+  about 80 ns, once the buffer's own pull-down has brought VOUT to about 13 mV. A peak of 4.1 mA
+  (tt), 3.3 mA (slow) and 5.0 mA (fast) lasting about 1 ns remains at the instant the off line
+  crosses mid-rail, before VOUT moves. It comes from the switching of the on and off lines and
+  what they drive, and was not traced to a device.
+
+The release waits for the tail and cascode lines, and the class-AB lines come up after it, so
+the wake-up from PD rose from 6.2 us to 8.2 us at tt and from 7.2 us to 9.1 us at slow, against
+the 10 us of row wake_up.
+
+1.45 Open: VOUT below every threshold
+-------------------------------------
+
+From the first millivolts of AVDD, VOUT rises by about 3.4 % of AVDD (2.9 mV at AVDD 84 mV, tt)
+before any device can conduct: the output follows AVDD through the buffer's and the
+interpolator's capacitance to AVDD against the 10 pF load. It reaches 30.7 mV (tt), 34.1 mV
+(slow) and 25.7 mV (fast) with every supply ramped in 1 us and code 0 held, and 25.0 mV at tt in
+the 10 us ramp, so it does not depend on the ramp rate. Row powerup_code0 (5 mV) is therefore not
+met. Three attempts were recorded at tt with DVDD absent: no clamp, 53.6 mV; a clamp whose gate a
+MIM capacitor carries up with AVDD, 21.3 mV, whose first operating point failed at slow; the
+clamp on the complement of release, 30.9 mV. No enhancement device conducts below its threshold,
+and a resistor to AVSS small enough to hold 10 pF through a 1 us ramp would load the output in
+use, so the row stands in the pending list with these figures. Row powerup_above holds the same
+power-up to 5 mV above the held code's level once a code is loaded, and row supplies_vout holds
+VOUT with DVDD absent to 50 mV.
 
 1.46 Trim tolerances of span and overlap
 ----------------------------------------
@@ -694,6 +781,13 @@ at 63.4 MHz, and a cascode transconductance of 51.2 uS, which places the compens
 2.54 MHz. The loop bench gives a unity-gain frequency of 1.93 MHz to 1.99 MHz at tt, so the pole
 lies 32 times above it. Before 1.29 the pole read 68.8 MHz against 145.4 fF, and the first buffer
 read a pole of 24.4 MHz and a zero of 3.96 MHz.
+
+With the amplifier of 1.42 the pz bench (``signoff sim signoff/pelta.toml pz --corner C --samples
+0``, schematic) places the compensation zero at 2.21 MHz (tt), 2.20 MHz (slow) and 2.26 MHz
+(fast), against unity-gain frequencies of 1.61 MHz to 1.85 MHz. Its folding-node pole reads 95,
+1950 and 38 MHz: the figure comes from the node's measured capacitance less the cascode capacitor,
+a small difference of two large numbers, so it scatters widely, but it lies at least twenty times
+above the unity-gain frequency at every corner.
 
 2.2 Crossings of the ranges
 ---------------------------
@@ -984,6 +1078,51 @@ The target also runs the whole-circuit step at the slow corner with AVDD 3.6 V (
 1.08 V). The output settles in 2.33 us rising and 1.99 us falling, goes at most 0.25 mV past its
 final level, and its settled levels match the operating points of its codes.
 
+The table above predates the amplifier of 1.42. For that amplifier the loop, amplifier step and
+margins benches were run again at the crossings (``python3 -m pelta.crossings run --bench loop
+ampstep margins``, schematic), with a crossing added at ss, 85 C and AVDD 3.0 V (ss_hot_low,
+best-case passives, which read 11.88 dB and 69.2 deg against 12.45 dB and 73.0 deg with
+worst-case ones). The array and shifter benches and the step at slow with AVDD 3.6 V were not run
+again. Each loop figure is the worst of VOUT 0.1, 1.0 and 1.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - ff_hot_low
+     - ss_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - Phase margin (deg)
+     - 69.3
+     - 70.1
+     - 68.6
+     - 64.9
+     - 75.1
+   * - Gain margin (dB)
+     - 11.3
+     - 12.6
+     - 12.3
+     - 10.7
+     - 13.7
+   * - Open-loop gain (dB)
+     - 109.9
+     - 96.5
+     - 98.2
+     - 109.9
+     - 86.8
+   * - Amplifier step, rising, settled to 0.5 LSB (us)
+     - 2.86
+     - 2.42
+     - 2.44
+     - 2.36
+     - 2.87
+
+The worst crossing for both margins is ss_bcs, cold with best-case passives, whose smaller
+compensation capacitors raise the unity-gain frequency; its gain margin lies 0.7 dB above the
+10 dB of row loop_gain_margin.
+
 2.3 Saturation margins
 ----------------------
 
@@ -1074,6 +1213,9 @@ add up to the block's AVDD current (``signoff sim signoff/pelta.toml margins --c
 
 The block draws 23.04 uA at slow and 26.06 uA at fast. With 32 output fingers it drew 25.37 uA
 at tt, over the project's aim of 25 uA.
+
+The amplifier of 1.42 draws 18.83 uA in the same bench at tt, split as its table gives, and the
+whole macro 19.46 uA in the power bench with the release sensing of 1.44.
 
 2.5 Folding currents in the amplifier step
 ------------------------------------------
@@ -1225,6 +1367,8 @@ with four jobs (115 CPU-minutes).
 
 2.11 Attempts at the project's own targets
 ------------------------------------------
+
+The row powerup_code0 and its three recorded attempts are given in 1.45.
 
 Three targets of the project's own were open after the corners were closed. Each attempt below
 is a change of the blocks in a copy of the project, run with ``signoff sim signoff/pelta.toml

@@ -11,7 +11,9 @@ review of the plan and the specification added R6 to R8. R9 to R12 come from the
 first whole circuit, which read its netlists and step waveforms and ran single blocks. R13 to R18
 come from a review of the macro as built against the way a chip uses it (codes changing during
 readout, supplies in either order, power-down) and of the plan for that work, with short decks
-run on the extracted array.
+run on the extracted array. R19 to R26 come from a review of the
+waveforms of the sign-off run at every corner (power-up, code steps) and of the plan that
+finishes the circuits before the blocks are drawn.
 
 The table below gives each finding with its severity, the fix and the test or run that covers it.
 
@@ -197,6 +199,93 @@ The table below gives each finding with its severity, the fix and the test or ru
      - Modes bench, PD entry and exit with a code held and the sink running: rows pd_current
        (AVDD and VREF current, 100 nA at tt, printed at slow and fast) and wake_up (10 us to
        within 0.5 LSB of the held level, every corner).
+   * - R19
+     - With DVDD absent the off state is not asserted during a 1 us AVDD ramp: the off
+       detector's sense node rises through a pull-up of well under 1 uA, so for about 0.7 us
+       the macro is on, VOUT follows AVDD to 1.13 V to 1.65 V, AVDD draws over 200 uA and
+       VREF 34 uA to 40 uA. The supply rows read a window after the ramp.
+     - Serious
+     - A MIM capacitor from the sense node to AVDD carries it up with AVDD at any ramp rate,
+       and the weak pull-up holds it afterwards.
+     - Supplies bench, AVDD and VREF ramped in 1 us with DVDD held at 0 V: row
+       supplies_vout (VOUT over the whole transient, 50 mV) and rows supplies_closed and
+       supplies_iref read over the whole transient, ramps included, every corner. Row
+       powerup_off_held: the on line through a 1 us AVDD ramp with DVDD absent in the release
+       bench, 300 mV, every corner. The planted fault power_no_sense_hold leaves the
+       capacitor out.
+   * - R20
+     - With every supply ramped in 1 us and code 0 held in reset, VOUT rises to 2.14 V to
+       2.79 V and stays above 1.95 V for about 4 us while the IBIAS sink pulls about 10 pF of
+       bias gates down from AVDD, with AVDD near 110 uA. A 10 us ramp passes the held level
+       by 47 mV.
+     - Serious
+     - The buffer takes its own hold and release from pelta_power: the output pair stays off
+       and VOUT clamped to AVSS until every bias line is in its working range and a replica
+       shifter has flipped. The bias runs while the output is held.
+     - Modes bench, every supply ramped in 1 us with code 0 held in reset and then a code
+       loaded: rows powerup_above (5 mV above the held level) and powerup_time (20 us after
+       the ramp), every corner. Step bench, every supply ramped in 10 us: rows ramp_above and
+       ramp_time. Row powerup_code0 (5 mV while code 0 is held) is not met: VOUT follows AVDD
+       capacitively by about 3.4 % before any device conducts, and the row stands in the
+       pending list after three recorded attempts (design notes, 1.45).
+   * - R21
+     - Releasing the output on the bias alone fails on a slow DVDD ramp or brown-out: the off
+       state releases at DVDD 0.67 V (slow) and 0.43 V (fast), but a shifter is written only
+       at 0.80 V and 0.57 V, so for over 120 us of a 1 ms ramp every switch is open and VOUT
+       returns to the last tap.
+     - Serious
+     - The release also waits for a replica level shifter, input on DVDD and held by off like
+       the others, with half their pull-down width, so it flips only once every shifter can be
+       written.
+     - Release bench (pelta_power, one shifter and the replica, DVDD over 1 ms after AVDD):
+       row release_replica, the replica flips above the DVDD at which the shifter is written,
+       slow and fast. The whole macro with DVDD ramped over 1 ms and with a 1 ms brown-out is
+       the recorded run ``make powerup`` (design notes, 2.12).
+   * - R22
+     - The glitch rows judge only the 91 steps of the quiet map that change the ISB code. The
+       925 steps that change the LSB code alone, the major carry (LSB code 7 to 8, all four
+       binary groups switching) among them, are judged by no row.
+     - Coverage
+     - The glitch bench runs the major carry both ways with the ISB code even and odd, a step
+       of one binary group and the ISB step that moves the fixed unit alone, at every corner.
+     - Rows glitch_lsb_excursion (5 mV) and glitch_lsb_area (1 nV s), every corner; the
+       fixed-unit step joins rows glitch_isb_excursion and glitch_isb_area.
+   * - R23
+     - The trim accepts a whole segment read 4 mV (2.3 LSB) off, as a tester range change
+       between segments gives, because its span and overlap tolerance of 4.92 mV lies 15 to
+       23 times above the circuit's own spread.
+     - Moderate
+     - Span and overlap tolerances of six times the model's spread over 50 mismatch samples
+       and 60 uV of tester noise: 1.98 mV and 1.38 mV.
+     - Unit tests of the trim: the case of a segment read 4 mV low is refused, naming its
+       codes, and the good cases with mismatch and noise pass.
+   * - R24
+     - Cutting the output stage alone to reach 20 uA leaves 9.3 dB to 10.0 dB of gain margin,
+       and a folding budget of 5.0 uA cuts the cascode off in a full slew.
+     - Budget
+     - Tails cut to 3.77 uA, each folding sink at least 0.68 uA above the whole tail, output
+       stage idle 6.09 uA, Miller capacitor around the output PMOS 1.3 pF, the cascode
+       capacitor kept at 3.2 pF (design notes, 1.42).
+     - Rows idd_budget (power bench, 20 uA at tt), phase_margin_budget (60 deg),
+       loop_gain_margin (10 dB), settling_budget (3 us) and fold_slew_current, every corner.
+       The loop bench at the crossings of ``make crossing``, ss at 85 C and 3.0 V among them,
+       is recorded in the design notes (2.2).
+   * - R25
+     - With the new glitch steps, the power-up cases and the extracted blocks to come, CI would
+       take about 42 minutes against 28.
+     - Budget
+     - A CPU budget for each bench and corner (design notes, section 3). Slow and fast run the
+       glitch steps through the decoder's RTL, the planted fault of the model runs one corner,
+       the faults of the off state run the short release bench, the step bench sweeps fewer
+       end codes, and the noise and macro-in-use rows start first among the project's rows.
+     - The clean-clone run of ``.ci/run``, whose wall time and CPU time the design notes give.
+   * - R26
+     - The level pelta_core holds 65 estimated wire loads, which an LVS of the drawn core
+       cannot match.
+     - Moderate
+     - The loads live in an include that only the schematic-level decks read, and name the
+       core's nets through its instance.
+     - Unit tests: every load sits on a net of the core, and pelta_core holds none.
 
 2. Findings without a failing row
 =================================

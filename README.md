@@ -19,7 +19,10 @@ Every string switch and interpolator mux has its n-well on VW, which the VREF pi
 the levels after trim small at 85 C, a gate edge charges the well and not the pin, and no switch
 conducts into AVDD while AVDD is absent. The pin PD, or DVDD absent, puts the macro in its off
 state: every switch open, VREF disconnected above the string, bias and output stage off and VOUT
-pulled to AVSS.
+pulled to AVSS. At power-up and at PD exit the output stays clamped to AVSS, with its output pair
+off, until the bias lines are in their working range and a replica level shifter on DVDD has
+flipped, so the output never runs while the bias or the switch controls are still coming up.
+The amplifier and its bias draw about 19.5 uA from AVDD at tt.
 
 ```
  VREF 2.5 V -- VREF switch -- RT --+-- MSB string, 8 split pitch cells --+-- AVSS
@@ -61,6 +64,9 @@ make test     # runs the unit tests of the project's own measurements, the model
 
 `make signoff` runs the sign-off of the macro and of the drawn array. The runs outside CI are
 `make pz`, `make crossing` (about 20 minutes), `make flow` (the decoder through the stock flow),
+`make powerup` (the whole macro with DVDD ramped over 1 ms and browned out for 1 ms, at the
+corners of `POWERUP_CORNERS`), `make results` (the table of headline results above, from the
+report of the last whole sign-off run),
 `make datasheet` (the runs and plots of the datasheet, about 15 minutes), `make model-sweep`
 (the model over 100 mismatch samples at each corner, about 30 minutes with `SWEEP_JOBS=4`) and
 `make tables` (the placement and routing tables of the drawn array, from their generator).
@@ -89,12 +95,12 @@ The folders of the project are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| spice/ | one block a file: pelta_tgate, pelta_levelshift, pelta_array, pelta_interp, pelta_buffer, pelta_bias, pelta_power, the level pelta_core and the top level pelta |
+| spice/ | one block a file: pelta_tgate, pelta_levelshift, pelta_array, pelta_interp, pelta_buffer, pelta_bias, pelta_power, the level pelta_core and the top level pelta, and the core's estimated wire loads, which only the schematic-level decks read |
 | layout/ | the Magic Tcl script that draws pelta_array, its generated placement and routing tables, and the step that adds EXTBlock to its GDS |
 | rtl/ | the decoder and the program that writes its output table |
 | benches/ | ngspice decks of the benches, and the decoder's own testbenches in benches/logic/ |
-| pelta/ | the model of errors and noise, the production trim, the command benches (transfer, model, agreement, step, modes, glitch, decoder, flow), the decoder's gate netlist writer and the measurement code |
+| pelta/ | the model of errors and noise, the production trim, the command benches (transfer, model, agreement, step, modes and supplies, glitch, decoder, flow), the decoder's gate netlist writer and the measurement code |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests, test cases and planted faults |
-| tools/ | the decoder's flow settings, the crossing configuration, the array's table generator, and the scripts that draw the datasheet's plots and doc/pelta_array.png |
+| tools/ | the decoder's flow settings, the crossing configuration, the array's table generator, the scripts that draw the datasheet's plots and doc/pelta_array.png, the README's results table and the trim's spread summary |
 | doc/ | datasheet, design review, design notes, the model sweep's summary and the plots |
