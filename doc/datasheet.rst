@@ -254,55 +254,61 @@ block took part.
      - Source
    * - Largest gap of the sorted raw levels in the span, array with ideal interpolation (gap)
      - 0.85 LSB max
-     - 0.701 LSB
-     - 0.701 LSB
-     - tt, sample 7 of 10
+     - 0.700 LSB
+     - 0.700 LSB
+     - slow, sample 5 of 10
      - extracted
    * - Largest gap, whole macro over all 2048 codes (function)
      - 0.85 LSB max
      - 0.703 LSB
-     - 0.705 LSB
+     - 0.706 LSB
      - slow
      - extracted
    * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
      - 0.05 LSB max
      - 0.027 LSB
      - 0.033 LSB
-     - fast, 3.0 V, sample 1
+     - fast, 3.0 V, sample 7
      - extracted
    * - Buffer open-loop gain at VOUT 0.1, 1.0 and 1.9 V (gain)
      - 70 dB min
-     - 104.5 dB
-     - 87.0 dB
-     - fast, 0.1 V
+     - 106.0 dB
+     - 86.8 dB
+     - fast
      - schematic
    * - Phase margin in unity feedback into 10 pF (phase_margin)
      - 55 deg min
-     - 77.0 deg
-     - 75.8 deg
+     - 71.6 deg
+     - 69.3 deg
+     - slow
+     - schematic
+   * - Phase margin, amplifier budget (phase_margin_budget)
+     - 60 deg min
+     - 71.6 deg
+     - 69.3 deg
      - slow
      - schematic
    * - Gain margin, same loop (loop_gain_margin)
      - 10 dB min
-     - 14.0 dB
-     - 12.8 dB
+     - 12.6 dB
+     - 11.3 dB
      - slow
      - schematic
    * - Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB (settling)
-     - 5 us max
-     - 2.19 us
-     - 2.40 us
+     - 5 us max, 3 us max (settling_budget)
+     - 2.64 us
+     - 2.90 us
      - slow, rising
      - extracted
    * - Excursion past the final level after the step (step_overshoot)
      - 5 mV max
-     - 0.23 mV
-     - 0.24 mV
+     - 0.22 mV
+     - 0.22 mV
      - fast, rising
      - extracted
-   * - AVDD current at code 1024 (idd)
-     - 40 uA max at tt
-     - 25.1 uA
+   * - AVDD current at code 1024 (idd, idd_budget)
+     - 40 uA max, 20 uA max at tt
+     - 19.5 uA
      -
      - tt only
      - extracted
@@ -319,13 +325,14 @@ block took part.
      - sample 10 of 10
      - schematic
 
-The transfer and step figures come from the clean-clone run of ``.ci/run`` on the state of the
-design notes' section 1.40, which ended SIGNOFF PASS on both configurations: transfer gap 0.7027
-LSB at tt, 0.7048 LSB at slow and 0.7016 LSB at fast; the step settles in 2.19 us rising and 1.88
-us falling at tt with 0.23 mV of overshoot. The sweeps of operating points hold the macro inputs
-at the decoder's levels through 2 kOhm, take the codes in the order of fewest changed shifter
-inputs and put 100 TOhm from every node to AVSS (design notes, 1.39 and 1.40). At code 0 the
-output sits at 0.11 mV (tt), 0.07 mV (slow) and 0.19 mV (fast) above AVSS.
+The figures come from the clean-clone run of ``.ci/run`` on the state of the design notes' section
+1.47, which ended SIGNOFF OPEN on the macro (only row powerup_code0 of the pending list open) and
+SIGNOFF PASS on the drawn array: transfer gap 0.7031 LSB at tt, 0.7055 LSB at slow and 0.7019
+LSB at fast; the step settles in 2.64 us rising and 2.33 us falling at tt with 0.22 mV of
+overshoot. The sweeps of operating points hold the macro inputs at the decoder's levels through 2
+kOhm, take the codes in the order of fewest changed shifter inputs and put 100 TOhm from every
+node to AVSS (design notes, 1.39 and 1.40). The AVDD current is that of the amplifier at 20 uA
+(design notes, 1.42), with the release sensing of the power block.
 
 The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
 233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance.
@@ -350,7 +357,7 @@ end points, in LSB of that line, and offset and gain error are those of the trim
 
 The table below gives the rows that CI judges, from ``signoff run signoff/pelta.toml`` over 10
 mismatch samples at each corner, as run by ``.ci/run`` on a clean clone. The typical value is the
-best of the 10 samples at tt.
+best of the 10 samples at tt, or their range for a figure without a limit.
 
 .. list-table::
    :header-rows: 1
@@ -364,38 +371,38 @@ best of the 10 samples at tt.
      - Source
    * - INL (inl)
      - 0.5 LSB max
-     - 0.350 LSB
-     - 0.373 LSB
-     - slow, sample 3
+     - 0.347 LSB
+     - 0.376 LSB
+     - slow, sample 10
      - model
    * - INL, stretch (inl_stretch)
      - 0.4 LSB max
-     - 0.350 LSB
-     - 0.373 LSB
-     - slow, sample 3
+     - 0.347 LSB
+     - 0.376 LSB
+     - slow, sample 10
      - model
    * - INL at fast with AVDD 3.0 V (inl_hot_low)
      - 0.5 LSB max
      -
-     - 0.381 LSB
-     - sample 10
+     - 0.378 LSB
+     - sample 2
      - model
    * - DNL (dnl)
      - 0.9 LSB max
-     - 0.410 LSB
-     - 0.440 LSB
+     - 0.408 LSB
+     - 0.443 LSB
      - slow, sample 10
      - model
    * - INL of the quiet map (quiet_inl)
      - 0.5 LSB max
-     - 0.350 LSB
-     - 0.373 LSB
-     - slow, sample 3
+     - 0.347 LSB
+     - 0.376 LSB
+     - slow, sample 10
      - model
    * - DNL of the quiet map (quiet_dnl)
      - 0.9 LSB max
-     - 0.410 LSB
-     - 0.440 LSB
+     - 0.408 LSB
+     - 0.443 LSB
      - slow, sample 10
      - model
    * - Segment changes between adjacent codes, quiet map (quiet_segment_changes)
@@ -406,25 +413,25 @@ best of the 10 samples at tt.
      - model
    * - Segment changes between adjacent codes, nearest-level map
      - reported
-     - 261 to 273
-     - 275
-     - slow, sample 7
+     - 267 to 271
+     - 273
+     - fast, sample 1
      - model
    * - Raw gap of the model with interpolator mismatch (model_raw_gap)
      - 0.85 LSB max
-     - 0.708 LSB
-     - 0.741 LSB
+     - 0.709 LSB
+     - 0.745 LSB
      - slow, sample 10
      - model
    * - Offset of code 0 from 0.1 V
      -
-     - 0.54 mV
+     - -0.52 to 0.37 mV
      - -0.84 to 0.81 mV
      - fast, 100 samples
      - model
    * - Gain error of the trimmed span
      -
-     - -0.020 %
+     - -0.034 to 0.054 %
      - -0.072 to 0.071 %
      - fast and slow, 100 samples
      - model
@@ -498,7 +505,7 @@ The output noise is an estimate from .noise, since ngspice has no noise in trans
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
 output noise from 1 Hz to the closed-loop bandwidth, without mismatch (bench noise of ``signoff
 run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
-section 1.40).
+section 1.47).
 
 .. list-table::
    :header-rows: 1
@@ -509,24 +516,24 @@ section 1.40).
      - Density at 10 kHz
      - Source
    * - tt
-     - 1.92 MHz
-     - 98.3 uV rms (0.056 LSB)
-     - 68.8 nV/rtHz
+     - 2.08 MHz
+     - 96.5 uV rms (0.055 LSB)
+     - 72.8 nV/rtHz
      - extracted
    * - slow
-     - 1.87 MHz
-     - 80.9 uV rms (0.046 LSB)
-     - 58.1 nV/rtHz
+     - 2.07 MHz
+     - 81.0 uV rms (0.046 LSB)
+     - 61.2 nV/rtHz
      - extracted
    * - fast
-     - 2.04 MHz
-     - 115.7 uV rms (0.066 LSB)
-     - 76.5 nV/rtHz
+     - 2.21 MHz
+     - 112.7 uV rms (0.064 LSB)
+     - 81.3 nV/rtHz
      - extracted
 
-The noise bench's operating point converges by gmin stepping at every corner since its inputs
-are held at the decoder's levels through 2 kOhm (design notes, 1.40). An earlier run at tt, whose
-operating point had fallen back to a transient one, gave the same figures to the digits above.
+The noise bench's operating point converges by gmin stepping at every corner, with its inputs
+held at the decoder's levels through 2 kOhm and starting guesses for the off detector and the
+output release (design notes, 1.40 and 1.47).
 
 The flicker noise of the buffer's folding current sources dominates. The array's rppd units make
 20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).
@@ -581,15 +588,25 @@ DVDD is up. The supplies may come up and go down in any order, as the table belo
      - unpowered: VOUT at AVSS, every switch open, no current into AVDD or from VREF beyond
        leakage
 
-The figures below come from the modes and supplies benches of ``signoff run
-signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
-section 1.40, which run the top level pelta with its gate decoder and the extracted array
-at each corner without mismatch. The power-down case loads raw code 1994 (about 1.9 V), whose
-output has the longest slew from AVSS, sets PD high for 4 us with the IBIAS sink running and
-reads the idle currents over its last 1.9 us, which still fall slowly as the bias lines settle
-at AVDD. The supply cases ramp the supplies up from AVSS in
-1 us, AVDD with VREF first and DVDD 5 us later, or DVDD with VREF while AVDD stays at 0 V. The
-clock ran only at the edges that take and decode a code, 1 us apart.
+At power-up and at PD exit the output stays clamped to AVSS, with its output pair off, until the
+tail and cascode bias lines are in their working range and a replica level shifter, input on DVDD
+and with half the pull-down of the others, has flipped, so the output never runs while the IBIAS
+sink is still bringing the bias up or while a shifter cannot yet be written. A ramp sensor holds
+the bias-line sensing on its out-of-range side while AVDD rises faster than about 1 V/us. The
+class-AB lines come up after the release.
+
+The figures below come from the modes, supplies, avddoff, release and step benches of ``signoff
+run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
+section 1.47, which run the top level pelta with its gate decoder (the step bench the decoder's
+RTL) and the extracted array at each corner without mismatch. The power-down case ramps every
+supply from AVSS in 1 us with the decoder in reset, loads raw code 1994 (about 1.9 V), whose output
+has the longest slew from AVSS, sets PD high from 13 us to 17 us with the IBIAS sink running and
+reads the idle currents near the end of that time, when they still fall slowly as the bias lines
+settle at AVDD. The supply cases ramp AVDD, VREF and the sink up in 1 us with DVDD held at 0 V
+and DVDD 5 us later, or DVDD with VREF while AVDD stays at 0 V. The step bench ramps every supply
+in 10 us with a code near 1.9 V loaded. The release bench holds the power block, a shifter and the
+replica, with AVDD ramped in 1 us and DVDD over 1 ms. The clock ran only at the edges that take
+and decode a code, 1 us apart.
 
 .. list-table::
    :header-rows: 1
@@ -603,28 +620,100 @@ clock ran only at the edges that take and decode a code, 1 us apart.
      - Source
    * - AVDD and VREF current with PD high (pd_current)
      - 100 nA max at tt
-     - 18.1 nA
-     - 15.4 nA
-     - 36.0 nA
+     - 36.3 nA
+     - 50.7 nA
+     - 51.4 nA
      - extracted
    * - Wake-up from PD low to within 0.5 LSB of the held level (wake_up)
      - 10 us max
-     - 6.09 us
-     - 7.02 us
-     - 5.19 us
+     - 8.17 us
+     - 9.11 us
+     - 7.27 us
      - extracted
-   * - VREF current with DVDD absent, against its working value (supplies_iref)
+   * - Peak AVDD current at PD entry, about 1 ns
+     - reported
+     - 4.09 mA
+     - 3.26 mA
+     - 5.02 mA
+     - extracted
+   * - VOUT while code 0 is held, every supply ramped in 1 us (powerup_code0)
+     - 5 mV max
+     - 30.7 mV
+     - 34.0 mV
+     - 25.7 mV
+     - extracted, not met
+   * - VOUT above the held level once a code is loaded, same ramp (powerup_above)
+     - 5 mV max
+     - 0.22 mV
+     - 0.20 mV
+     - 0.25 mV
+     - extracted
+   * - End of that ramp to VOUT within 0.5 LSB of the held level (powerup_time)
+     - 20 us max
+     - 7.32 us
+     - 8.41 us
+     - 6.32 us
+     - extracted
+   * - AVDD current during that ramp, peak and charge
+     - reported
+     - 369 uA, 27.9 pC
+     - 558 uA, 27.2 pC
+     - 224 uA, 28.8 pC
+     - extracted
+   * - VOUT above the loaded code's level, every supply ramped in 10 us (ramp_above)
+     - 5 mV max
+     - 0.21 mV
+     - 0.20 mV
+     - 0.37 mV
+     - extracted
+   * - End of the 10 us ramp to VOUT within 0.5 LSB of that level (ramp_time)
+     - 20 us max
+     - 3.61 us
+     - 5.64 us
+     - 1.55 us
+     - extracted
+   * - AVDD current during the 10 us ramp, peak and charge
+     - reported
+     - 356 uA, 56.2 pC
+     - 278 uA, 64.8 pC
+     - 291 uA, 97.4 pC
+     - extracted
+   * - VOUT with DVDD absent, from the first ramp on (supplies_vout)
+     - 50 mV max
+     - 30.6 mV
+     - 34.0 mV
+     - 25.6 mV
+     - extracted
+   * - Peak VREF current with DVDD absent, against its working value (supplies_iref)
      - 1 max
-     - under 0.00001
-     - 0.00001
-     - 0.0003
+     - 0.126
+     - 0.135
+     - 0.113
      - extracted
-   * - String switches closed with DVDD absent (supplies_closed)
+   * - String switches closed with DVDD absent, ramps included (supplies_closed)
      - 0
      - 0
      - 0
      - 0
      - extracted
+   * - AVDD current during the AVDD ramp with DVDD absent, peak and charge
+     - reported
+     - 175 uA, 22.6 pC
+     - 198 uA, 21.2 pC
+     - 148 uA, 24.4 pC
+     - extracted
+   * - Highest level of the on line through the AVDD ramp with DVDD absent (powerup_off_held)
+     - 300 mV max
+     - 32.1 mV
+     - 35.9 mV
+     - 26.7 mV
+     - schematic
+   * - DVDD at which the replica flips, above the DVDD at which a shifter is written (release_replica)
+     - above 0
+     -
+     - 69.2 mV
+     - 63.8 mV
+     - schematic
    * - Current into AVDD with AVDD at 0 V and VREF up (supplies_avdd)
      - 1 uA max
      - 0.015 uA
@@ -633,7 +722,15 @@ clock ran only at the edges that take and decode a code, 1 us apart.
      - extracted
 
 The wake-up is set by the bias lines, which the IBIAS sink's 2 uA must pull down from AVDD
-before the amplifier's tails conduct, and by the slew of the output from AVSS.
+before the amplifier's tails conduct and the release is sensed, by the class-AB lines that follow
+the release, and by the slew of the output from AVSS. VOUT while code 0 is held misses its row:
+below the threshold of every device the output follows AVDD by about 3.4 % through the buffer's
+and the interpolator's capacitance to AVDD against the 10 pF load, whatever the ramp rate (design
+notes, 1.45). The peak at PD entry comes from the switching of the on and off lines and what they
+drive, at the instant the off line crosses mid-rail.
+
+``make powerup`` runs the whole macro with DVDD ramped over 1 ms after AVDD, and with DVDD
+browned out for 1 ms with RST_N low (design notes, 2.12).
 
 9. Code changes during readout
 ==============================
@@ -642,21 +739,25 @@ A step between adjacent 10-bit codes that stays inside an MSB segment moves one 
 ISB taps at most and regroups the interpolator's units, which barely disturbs the output. A step
 that changes segment moves the whole ISB string by one MSB pitch (236 mV) through MSB string
 nodes of up to 30 kOhm, and the output follows for about 200 ns. The nearest-level map makes such
-a step at 261 to 275 of its 1023 steps (model bench), and the quiet map of section
+a step at 259 to 275 of its 1023 steps (model bench over 100 mismatch samples), and the quiet map of section
 5 at 7. The switch wells on VW keep the gate edges of a segment change off the VREF pin.
 
-The glitch bench runs the top level with its gate decoder and the extracted array through 1-LSB
-steps of the two maps of the nominal transfer, both ways: a step inside segment 4 that changes
-the ISB code from even to odd and the quiet map's step from segment 3 to 4 at every corner, and
-at tt also the ISB step from odd to even and the nearest-level map's steps from segment 3 to 4 of
-the other kinds, named by the parity of the ISB code on either side. The middle of the string has
-the highest node resistance. The clock ran at
-4 MHz, only at the edges that take and decode a code, and each code was held for 1 us. The
-excursion is the largest distance of VOUT outside the band between its settled levels before
-and after the step, and the glitch area is that distance integrated over the step. The figures
-come from the sign-off run of the glitch bench in the clean-clone run of ``.ci/run`` on the
-state of the design notes' section 1.40, without mismatch. Each figure is the worst of the steps
-run at that corner.
+The glitch bench runs the whole macro with the extracted array through 1-LSB steps of the two
+maps of the nominal transfer, each up and back: the quiet map's first step inside segment 4 that
+changes the ISB code from even to odd and from odd to even, its ISB step from LSB code 15 to 0,
+where the fixed unit alone changes conductor, its major carry (LSB code 7 to 8, where all four
+binary groups switch at once) with the ISB code even and odd, a step that moves one binary group,
+its step from segment 3 to 4, and the nearest-level map's steps from segment 3 to 4 of the other
+kinds, named by the parity of the ISB code on either side. The middle of the string has the
+highest node resistance. At tt the first ISB step, the fixed-unit step, the quiet boundary step
+and the even carry run through the top level's gate decoder; the other steps, and every step at
+slow and fast, run through the decoder's RTL behind kit inverters, which agrees to 0.03 mV on the
+ISB steps (design notes, 1.41). The clock ran at 4 MHz, only at the edges that take and decode a
+code, and each code was held for 1 us. The excursion is the largest distance of VOUT outside the
+band between its settled levels before and after the step, and the glitch area is that distance
+integrated over the step. The figures come from the sign-off run of the glitch bench in the
+clean-clone run of ``.ci/run`` on the state of the design notes' section 1.47, without mismatch.
+Each figure is the worst of the steps run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -670,34 +771,48 @@ run at that corner.
      - Source
    * - Excursion at VOUT, steps that change the ISB code (glitch_isb_excursion)
      - 5 mV max
-     - 0.68 mV
-     - 0.72 mV
-     - 0.71 mV
+     - 0.75 mV
+     - 0.83 mV
+     - 0.75 mV
      - extracted
    * - Glitch area at VOUT, same steps (glitch_isb_area)
      - 1 nV s max
-     - 0.035 nV s
-     - 0.035 nV s
-     - 0.038 nV s
+     - 0.056 nV s
+     - 0.064 nV s
+     - 0.054 nV s
+     - extracted
+   * - Excursion at VOUT, steps that change the LSB code alone (glitch_lsb_excursion)
+     - 5 mV max
+     - 0.68 mV
+     - 0.67 mV
+     - 0.79 mV
+     - extracted
+   * - Glitch area at VOUT, same steps (glitch_lsb_area)
+     - 1 nV s max
+     - 0.089 nV s
+     - 0.085 nV s
+     - 0.105 nV s
      - extracted
    * - Excursion at VOUT, steps across a segment
      - reported
-     - 57.9 mV
-     - 55.4 mV
-     - 54.2 mV
+     - 53.8 mV
+     - 54.4 mV
+     - 53.4 mV
      - extracted
    * - Glitch area at VOUT, steps across a segment
      - reported
-     - 9.3 nV s
-     - 9.5 nV s
-     - 8.8 nV s
+     - 9.1 nV s
+     - 9.4 nV s
+     - 8.7 nV s
      - extracted
    * - VREF pin excursion behind 100 Ohm, steps across a segment (glitch_vref)
      - 5 mV max
      - 0.69 mV
-     - 0.54 mV
+     - 0.53 mV
      - 0.90 mV
      - extracted
+
+The largest LSB-only glitch is the major carry falling (LSB code 8 to 7) at every corner.
 
 Where codes change while a sensor reads out, the quiet map is recommended: its 7 segment changes
 are the only steps with the larger glitch, and its INL and DNL (rows quiet_inl and quiet_dnl,

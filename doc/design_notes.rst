@@ -1325,7 +1325,8 @@ sign-off corners (-40 C slow, 85 C fast). Both corners use the flow's one nomina
 ------------------
 
 Each planted fault is a patch that sign-off applies to a copy of the project. The table gives the
-figure that each one moves, from the runs named.
+figure that each one moves, from the fault runs of the clean-clone run of ``.ci/run`` named in
+1.47, or from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -1337,12 +1338,22 @@ figure that each one moves, from the runs named.
    * - buffer_cc_small
      - compensation capacitor drawn at a tenth of its area
      - phase_margin
-     - 40.6 deg to 46 deg
+     - 33.6 deg to 38.1 deg at every corner and output level
    * - msb_switch_tap_size
      - MSB switches drawn as the tap switch cell, in layout and schematic
-     - inl
-     - 0.685 to 0.837 LSB at slow over 10 samples (0.42 to 0.47 LSB at fast, where the row
-       holds); ``signoff run --only faults`` on a configuration with the model bench alone
+     - inl_hot_low
+     - 1.02 to 1.21 LSB at fast with AVDD 3.0 V over 10 samples; row inl fails too (0.685 to
+       0.837 LSB at slow in an earlier run), but runs three corners
+   * - power_no_dvdd_sense
+     - the off detector's sense device on AVDD in place of DVDD
+     - powerup_off_held
+     - the on line at 3.30 V at tt through the AVDD ramp with DVDD absent (release bench, a copy
+       run by hand); in the supplies bench 25 of the 33 string switches close at every corner
+   * - power_no_sense_hold
+     - the sense node's hold capacitor left out
+     - powerup_off_held
+     - 1964 mV to 2187 mV; in the supplies bench the run at tt stops with "Timestep too small"
+       once DVDD ramps, so that bench cannot catch it
    * - array_tap_swap
      - two taps swapped in the drawn array
      - LVS of the array

@@ -6,38 +6,27 @@ at, when it reaches that level, and the charge the AVDD pin takes."""
 
 import numpy as np
 
+from .glitch import window
 from .settling import LSB, last_outside, mean_between
-from .waveform import checked
-
-
-def stretch(time, value, start, stop):
-    """The samples of VALUE from START to STOP, both ends interpolated in."""
-    time, value = checked(time, value)
-    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
-        raise ValueError(f"the stretch {start:.4g} s to {stop:.4g} s lies outside the waveform")
-    stop = min(stop, time[-1])
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    return points, np.interp(points, time, value)
 
 
 def rise_above(time, value, start, stop, level):
     """Largest excursion of VALUE above LEVEL from START to STOP, zero if it
     never passes LEVEL."""
-    _, values = stretch(time, value, start, stop)
+    _, values = window(time, value, start, stop)
     return max(0.0, float(values.max() - level))
 
 
 def peak(time, value, start, stop):
     """Largest VALUE from START to STOP."""
-    return float(stretch(time, value, start, stop)[1].max())
+    return float(window(time, value, start, stop)[1].max())
 
 
 def held_time(time, value, start, stop, level, tolerance=0.5 * LSB):
     """Seconds from START until VALUE last lies beyond TOLERANCE of LEVEL,
     up to STOP. An output still outside at STOP never reached its level,
     which raises ValueError."""
-    _, values = stretch(time, value, start, stop)
+    _, values = window(time, value, start, stop)
     if abs(values[-1] - level) > tolerance:
         raise ValueError(f"the output ends {abs(values[-1] - level) * 1e3:.4g} mV from its level")
     return last_outside(time, value, start, stop, level, tolerance)
