@@ -533,7 +533,7 @@ section 1.47).
 
 The noise bench's operating point converges by gmin stepping at every corner, with its inputs
 held at the decoder's levels through 2 kOhm and starting guesses for the off detector and the
-output release (design notes, 1.40 and 1.47).
+output release (design notes, 1.40 and 1.48).
 
 The flicker noise of the buffer's folding current sources dominates. The array's rppd units make
 20.5 to 23.2 nV/rtHz of thermal noise at the output (row string_thermal, at least 10 nV/rtHz).

@@ -760,7 +760,230 @@ A model run at slow stopped in every sample with a NameError, because pelta/trim
 installed project imports from the work tree, was being edited while it ran. The run was
 repeated.
 
-@TIMENOTES@
+1.47 Simulation time of CI
+--------------------------
+
+The clean-clone run of ``.ci/run`` before this work took 33.3 minutes on 8 cores and 237
+CPU-minutes, against the 28 minutes that CI is given, and the LSB-only glitch steps, the power-up
+cases and the release bench were still to be added. The savings were made first:
+
+- The glitch bench runs its steps at slow and fast, and all but four at tt, through the decoder's
+  RTL in Icarus (1.41): about 400 s of CPU a corner where two steps took about 1000 s.
+- The planted fault msb_switch_tap_size fails row inl_hot_low, one corner of the model, in place
+  of row inl at three (10 model runs in place of 30).
+- The two faults of the off state fail row powerup_off_held of the release bench, a deck of the
+  power block that runs in seconds, in place of the whole-macro supplies bench (the fault phase
+  took 131 s against 322 s).
+- The step bench sweeps 33 codes around each end of the span in place of 65. Near both ends many
+  operating points need gmin stepping: at slow the 64 codes above 1.9 V took 235 s against 32 s
+  for 64 codes at mid-scale, 19 of them with gmin stepping at about 11 s each. Sweeping them
+  upwards, a larger gmin, fewer gmin steps or a 1 TOhm shunt did not reduce that count; an
+  alternating pair of codes 2040 and 2041 needs gmin stepping at 8 of 15 points where 1040 and
+  1041 need none.
+- The noise row and the macro-in-use rows come first among the project's rows, so that their
+  long runs start as soon as the specification's have, and the case with AVDD absent runs as a
+  bench of its own (avddoff) beside the supplies bench.
+
+The last clean-clone run (``time bash .ci/run`` with HOME unset, on the state of this section)
+took 26 minutes 19 s and 191 CPU-minutes (190.0 user, 1.3 system). The macro's sign-off spent
+1424 s in its rows and 131 s in its planted faults, and the drawn array's configuration ran beside
+it. Both verdicts, the 598 unit tests and every figure of the datasheet are those of this run.
+
+The table gives each bench's CPU time per corner in that run and its budget. signoff runs up to 8
+runs at once and several benches run two to four ngspice threads, so the run's threads
+outnumbered the cores. Each figure is therefore the span of the bench's run (of each sweep and
+transient where it runs several at once) from its first to its last file, scaled by 0.63, the
+ratio of the run's CPU time to the sum of all spans. The budget is that figure with 12 % of room,
+and the budgets add up to 13200 s, within the 13440 s of 8 cores for 28 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs a corner
+     - tt (s)
+     - slow (s)
+     - fast (s)
+     - Budget, tt / slow / fast (s)
+   * - transfer
+     - 1, four sweeps
+     - 1067
+     - 1610
+     - 594
+     - 1200 / 1810 / 670
+   * - glitch
+     - 1, four transients at tt, two else
+     - 1081
+     - 402
+     - 367
+     - 1220 / 450 / 420
+   * - step
+     - 1, two sweeps and two transients
+     - 366
+     - 501
+     - 315
+     - 420 / 570 / 360
+   * - model
+     - 10 (20 at fast)
+     - 309
+     - 345
+     - 281
+     - 350 / 390 / 320
+   * - modes
+     - 1
+     - 307
+     - 307
+     - 261
+     - 350 / 350 / 300
+   * - array
+     - 30
+     - 188
+     - 376
+     - 178
+     - 220 / 430 / 200
+   * - agree
+     - 1, two sweeps
+     - 203
+     - 274
+     - 200
+     - 230 / 310 / 230
+   * - noise
+     - 1
+     - 24
+     - 376
+     - 36
+     - 30 / 430 / 50
+   * - array, drawn-array configuration
+     - 10
+     - 122
+     - 192
+     - 111
+     - 140 / 220 / 130
+   * - supplies
+     - 1
+     - 85
+     - 93
+     - 74
+     - 100 / 110 / 90
+   * - power
+     - 1
+     - 65
+     - 68
+     - 63
+     - 80 / 80 / 80
+   * - avddoff
+     - 1
+     - 58
+     - 64
+     - 58
+     - 70 / 80 / 70
+   * - flow
+     - 1 in all
+     - 97
+     - 
+     - 
+     - 110 / - / -
+   * - fault msb_switch_tap_size
+     - its row again
+     - 81 in all
+     - 
+     - 
+     - 100 in all
+   * - shifter
+     - 10 at slow
+     - 
+     - 76
+     - 
+     - - / 90 / -
+   * - ampstep
+     - 1
+     - 10
+     - 11
+     - 10
+     - 20 / 20 / 20
+   * - loop
+     - 1
+     - 7
+     - 9
+     - 4
+     - 10 / 20 / 10
+   * - release
+     - 1
+     - 4
+     - 4
+     - 3
+     - 10 / 10 / 10
+   * - fault power_no_dvdd_sense
+     - its row again
+     - 9 in all
+     - 
+     - 
+     - 20 in all
+   * - margins
+     - 1
+     - 3
+     - 4
+     - 3
+     - 10 / 10 / 10
+   * - fault power_no_sense_hold
+     - its row again
+     - 9 in all
+     - 
+     - 
+     - 10 in all
+   * - fault buffer_cc_small
+     - its row again
+     - 8 in all
+     - 
+     - 
+     - 10 in all
+   * - fault decoder_no_reversal
+     - its row again
+     - 1 in all
+     - 
+     - 
+     - 10 in all
+   * - logic
+     - 1 in all
+     - 1
+     - 
+     - 
+     - 10 / - / -
+   * - set-up, layout, decoder and unit tests
+     -
+     - 100 in all
+     -
+     -
+     - 120 in all
+   * - Total
+     -
+     - 11475 in all
+     -
+     -
+     - 13200 in all
+
+The longest single runs are the transfer at slow (its sweep of the top 512 codes, through the
+gmin stepping above), the glitch bench at tt with the gate decoder, and the noise bench at slow,
+whose operating point without KLU takes about six minutes there. The drawn blocks that follow
+will add to the whole-macro runs, so their cost is to be measured against this table before they
+land.
+
+1.48 Operating points lost after the output release was added
+-------------------------------------------------------------
+
+The first clean-clone run with the output release failed two benches. The noise bench's operating
+point at slow failed dynamic and true gmin stepping and source stepping, fell back to a transient
+one and ran for over 19 minutes of CPU before the run was stopped. It now takes starting guesses
+for the release lines as well as for the off detector (release and ready high, hold low), and
+converges by dynamic gmin stepping in about four minutes. The array bench, which holds the power
+block for the VREF switch and the well resistor, tied the release logic's inputs to their off
+levels, so the inner nodes of its NAND stack lay between devices that were off, and mismatch
+sample 5 at tt and sample 9 at tt with AVDD 3.6 V met a singular matrix there and lost their
+operating points; the model bench, which runs the same deck, lost that sample too. The deck now holds the
+power block released (bias-line inputs in range, replica flipped, clamp on AVSS), so no node of
+its logic floats. A 100 TOhm shunt did not help there, since the singular node was a device's
+internal one.
+
 
 2. Recorded runs
 ================

@@ -39,9 +39,35 @@ The amplifier and its bias draw about 19.5 uA from AVDD at tt.
 ```
 
 <!-- results table: begin -->
-The table of the headline results is made by `make results` from the sign-off report, once
-`signoff run signoff/pelta.toml` has run in whole.
+The specification's rows are listed below with the worst figure of the last whole sign-off
+run over every corner and mismatch sample (verdict SIGNOFF OPEN). The table is
+made by `make results` (tools/results_table.py) from the sign-off report, which
+`signoff run signoff/pelta.toml` writes.
+
+| Row | Figure | Limit | Worst | At | Status | Source |
+|-----|--------|-------|-------|----|--------|--------|
+| gap | Largest gap in the sorted raw transfer, extracted array | at most 0.85 LSB | 0.7005 LSB | slow sample 5 | met | schematic, extracted pelta_array |
+| function_tt | Largest gap in the sorted raw transfer, whole circuit, typical | at most 0.85 LSB | 0.7031 LSB | tt | met | schematic, extracted pelta_array |
+| function | Largest gap in the sorted raw transfer, whole circuit, every corner | at most 0.85 LSB | 0.7055 LSB | slow | met | schematic, extracted pelta_array |
+| inl | Post-trim INL, model | at most 0.5 LSB | 0.3764 LSB | slow sample 10 | met | model |
+| dnl | Post-trim DNL, model | at most 0.9 LSB | 0.4432 LSB | slow sample 10 | met | model |
+| inl_stretch | Post-trim INL, model (stretch) | at most 0.4 LSB | 0.3764 LSB | slow sample 10 | met on the schematic (stretch) | model |
+| model_agreement | Model against transistors on 64 sampled raw codes | at most 0.25 LSB | 0.00311 LSB | fast | met | model against schematic, extracted pelta_array |
+| gain | Buffer open-loop DC gain | at least 70 dB | 86.82 dB | fast | met | schematic |
+| phase_margin | Buffer phase margin in unity feedback into 10 pF | at least 55 deg | 69.28 deg | slow | met | schematic |
+| settling | Full-scale step 0.1 V to 1.9 V and back, settled to 0.5 LSB | at most 5 us | 2.897 us | slow | met | schematic, extracted pelta_array |
+| idd | AVDD current | at most 40 uA | 19.45 uA | tt | met | schematic, extracted pelta_array |
+| iref | VREF current (reported) | reported | 20.48 uA | tt | measured on the schematic (stretch) | schematic, extracted pelta_array |
+| logic_bench | Decoder self-checking bench failures | at most 0 | 0 | tt | met | RTL in Icarus |
+| logic_reset | Decoder outputs unknown after reset | at most 0 | 0 | tt | met | RTL in Icarus |
+| flow_setup | Decoder worst setup slack, slow and fast, 5% derate | at least 0 ns | 10.55 ns | tt | met | routed decoder |
+| flow_hold | Decoder worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.106 ns | tt | met | routed decoder |
+| flow_drc | Decoder routed design rule violations | at most 0 | 0 | tt | met | routed decoder |
 <!-- results table: end -->
+
+The table above was made from the report of the clean-clone run of `.ci/run` that the design
+notes give in 1.47. The row powerup_code0 of the project's own, which that verdict leaves open, is
+out of reach by analysis and three recorded attempts (design notes, 1.45).
 
 ## 1. Results
 
@@ -71,8 +97,8 @@ report of the last whole sign-off run),
 (the model over 100 mismatch samples at each corner, about 30 minutes with `SWEEP_JOBS=4`) and
 `make tables` (the placement and routing tables of the drawn array, from their generator).
 `.ci/run` does the set-up, the sign-off and the tests on a clean clone and prints the open items.
-It took 34 minutes on 8 cores in its last clean-clone run, over the 25 minutes planned; the
-design notes (1.40) say where the time goes.
+It took 26 minutes on 8 cores (191 CPU-minutes) in its last clean-clone run, within the 28 minutes
+CI is given; the design notes (1.47) give each bench's budget.
 
 The production trim is installed by `make` as the command `pelta-trim`, which works from any
 folder: `pelta-trim TRANSFER.csv MAP.hex` reads a tester's transfer of all 2048 raw codes and
