@@ -730,7 +730,8 @@ notes, 1.45). The peak at PD entry comes from the switching of the on and off li
 drive, at the instant the off line crosses mid-rail.
 
 ``make powerup`` runs the whole macro with DVDD ramped over 1 ms after AVDD, and with DVDD
-browned out for 1 ms with RST_N low (design notes, 2.12).
+browned out for 1 ms with RST_N low. Its last runs at tt stopped in the simulator as DVDD came
+back through about 0.70 V, with VOUT within 30.7 mV up to the stops (design notes, 2.12).
 
 9. Code changes during readout
 ==============================

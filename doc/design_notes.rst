@@ -564,10 +564,12 @@ the decoder's RTL in Icarus, behind the kit inverters of the core-level benches,
 read 0.699 mV against 0.721 mV on the ISB step, 55.9 mV against 55.4 mV on the boundary step and
 0.529 mV against 0.541 mV at the VREF pin. The typical corner keeps the gate decoder for the
 first four pairs (the ISB step, the fixed-unit step, the quiet boundary step and the even carry),
-two a transient; every other pair, and every pair at slow and fast, runs through the RTL, three a
-transient. The bench then took 1062 s of CPU at tt (450 s wall) and 388 s at slow (121 s wall),
-against about 1800 s and 1000 s before. The carry reads 0.777 mV and 0.094 nV s at tt through
-the gate decoder, and 0.717 mV and 0.082 nV s at slow.
+two a transient; every other pair, and every pair at slow and fast, runs through the RTL in two
+transients. On the amplifier before 1.42 the bench took 1062 s of CPU at tt (450 s wall) and
+388 s at slow (121 s wall), against about 1800 s and 1000 s before, with the RTL pairs three a
+transient. In the clean-clone run of 1.47 the largest LSB-only glitch is the carry falling (LSB
+code 8 to 7): 0.677 mV and 0.089 nV s at tt through the gate decoder, 0.667 mV and 0.085 nV s at
+slow and 0.792 mV and 0.105 nV s at fast.
 
 The first run of the new plan stopped with "the stretch 6.2e-06 s to 6.5e-06 s lies outside the
 waveform": a transient of one pair ended at the stop time as the deck printed it, which lay a
@@ -1670,3 +1672,29 @@ included. The kept change is F4 (1.29).
 The AVDD current was to stay under 25 uA at tt. The first attempt, I1 (1.30), met it at
 24.65 uA and was kept. Each kept change was run alone through every bench at the three corners,
 and the two together are judged by CI.
+
+2.12 Slow DVDD ramp and brown-out of the whole macro
+----------------------------------------------------
+
+``make powerup`` runs bench slowdvdd (``signoff sim signoff/pelta.toml slowdvdd --corner C
+--samples 0``) at the corners of ``POWERUP_CORNERS``: the whole macro with its gate decoder and
+the extracted array, AVDD, VREF and the IBIAS sink ramped in 1 us, RST_N low throughout, and
+either DVDD ramped over 1 ms from 5 us, or DVDD up with the others, down to AVSS over 0.5 ms from
+20 us and back over 0.5 ms. Each must keep VOUT within 50 mV. It was run at tt alone, on the
+state of 1.47 (8.3 minutes, 796 s of CPU). Both cases stopped with "Timestep too small" at the
+decoder output tap0 as DVDD came up through about 0.70 V, where the shifters are written, the
+slow ramp at 585 us and the brown-out at 812 us, so neither run is complete and the bench exits
+with an error. Up to the stops:
+
+- Slow ramp: VOUT reaches 30.7 mV at 0.33 us (the rise of 1.45) and at most 0.05 mV after 2 us.
+  The off state ends at DVDD 0.552 V, and the output is still held at the stop (DVDD 0.696 V),
+  below the replica's flip. AVDD peaks at 535 uA as the off state ends (464.5 us).
+- Brown-out: the output is released at 5.74 us with every supply steady, which lifts VOUT to
+  9.08 mV with code 0 held. The macro goes off at DVDD 0.55 V on the way down (290.7 us) and on
+  again at 0.55 V on the way back, and AVDD peaks at 1.38 mA. VOUT stays within 30.7 mV.
+
+Before the ramp sensor and the delayed clamp of 1.44 the slow ramp finished at tt (VOUT at most
+31.6 mV, release at DVDD 0.765 V, AVDD up to 1.22 mA from 455 us to 643 us while the shifters
+were slowly written) and the brown-out stopped at 812 us as now. With steps of up to 0.5 us both
+cases had stopped within the first 5 us. The runs at slow and fast, and a run that completes
+both cases, are still to be made.
