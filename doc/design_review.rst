@@ -274,7 +274,7 @@ The table below gives each finding with its severity, the fix and the test or ru
      - With the new glitch steps, the power-up cases and the extracted blocks to come, CI would
        take about 42 minutes against 28.
      - Budget
-     - A CPU budget for each bench and corner (design notes, section 3). Slow and fast run the
+     - A CPU budget for each bench and corner (design notes, 1.47). Slow and fast run the
        glitch steps through the decoder's RTL, the planted fault of the model runs one corner,
        the faults of the off state run the short release bench, the step bench sweeps fewer
        end codes, and the noise and macro-in-use rows start first among the project's rows.
