@@ -682,8 +682,8 @@ AVSS), so a line counts once its copy carries about a tenth of its working curre
 is a pelta_levelshift with half the pull-down width (parameter wdown), input on DVDD, held by off
 as the others. In the release bench (AVDD first, DVDD over 1 ms) it flips 70.0 mV (tt), 69.2 mV
 (slow) and 63.8 mV (fast) above the DVDD at which a shifter is written (row release_replica at
-slow and fast), and 53.2 mV to 85.7 mV over 10 mismatch samples at slow. The sensing draws
-0.155 uA at tt.
+slow and fast), and 53.2 mV to 85.7 mV over 10 mismatch samples at slow in a run before the
+ramp sensor below. The sensing draws 0.155 uA at tt.
 
 Six slips were met on the way:
 
