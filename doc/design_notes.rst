@@ -790,6 +790,9 @@ The last clean-clone run (``time bash .ci/run`` with HOME unset, on the state of
 took 26 minutes 19 s and 191 CPU-minutes (190.0 user, 1.3 system). The macro's sign-off spent
 1424 s in its rows and 131 s in its planted faults, and the drawn array's configuration ran beside
 it. Both verdicts, the 598 unit tests and every figure of the datasheet are those of this run.
+A second clean-clone run, after the pending list and the documents had changed and the power-up
+figures had taken their waveform window from the glitch measurement, gave the same verdicts and
+tests in 27 minutes 12 s and 198 CPU-minutes, so the run leaves under a minute of the 28.
 
 The table gives each bench's CPU time per corner in that run and its budget. signoff runs up to 8
 runs at once and several benches run two to four ngspice threads, so the run's threads
