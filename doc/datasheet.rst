@@ -73,7 +73,7 @@ ground.
    * - CLK
      - input
      - DVDD
-     - decoder clock, rising edge, up to 50 MHz
+     - decoder clock, rising edge, up to 50 MHz; input timing in section 10
    * - RST_N
      - input
      - DVDD
@@ -264,7 +264,8 @@ block took part.
      - 0.706 LSB
      - slow
      - extracted
-   * - Raw level drift from the trim condition, AVDD 3.0 V and 3.6 V (trim_drift)
+   * - Raw level drift from the trim condition with gain and offset taken out, AVDD 3.0 V and
+       3.6 V (trim_drift)
      - 0.05 LSB max
      - 0.027 LSB
      - 0.033 LSB
@@ -503,7 +504,7 @@ the off state and the VREF switch (model, extracted array).
 
 The output noise is an estimate from .noise, since ngspice has no noise in transient. The noise
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
-output noise from 1 Hz to the closed-loop bandwidth, without mismatch (bench noise of ``signoff
+output noise from 1 Hz to the bandwidth from VREF to VOUT, without mismatch (bench noise of ``signoff
 run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
 section 1.47).
 
@@ -511,7 +512,7 @@ section 1.47).
    :header-rows: 1
 
    * - Corner
-     - Closed-loop bandwidth
+     - Bandwidth from VREF to VOUT
      - Output noise, 1 Hz to bandwidth
      - Density at 10 kHz
      - Source
@@ -530,6 +531,9 @@ section 1.47).
      - 112.7 uV rms (0.064 LSB)
      - 81.3 nV/rtHz
      - extracted
+
+These figures leave out the noise above that bandwidth, where the output density still rises to a
+peak, so the wideband output noise is larger.
 
 The noise bench's operating point converges by gmin stepping at every corner, with its inputs
 held at the decoder's levels through 2 kOhm and starting guesses for the off detector and the
@@ -826,7 +830,10 @@ The decoder is checked in Icarus by a self-checking testbench, which loads every
 raw codes and compares the outputs with a reference written from the control word of section 4,
 and by a reset test, which counts unknown output bits with CODE and LOAD unknown around reset. It
 is hardened by the kit's stock OpenROAD flow with a 20 ns clock and timed after routing at the
-kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. As it was
+timed, CODE, LOAD and RST_N (its release) must be valid no later than 8 ns and held at least 0.5 ns
+after the rising CLK edge at the decoder's registers. A register on the same clock that drives
+CODE over a short route can change it within 0.5 ns of the edge, outside what was timed. The figures
 below come from ``signoff run signoff/pelta.toml`` (benches logic and flow).
 
 .. list-table::

@@ -1499,7 +1499,7 @@ codes avoid by being drawn inside the span.
 
 The noise bench runs .noise on the macro at raw code 0x408 (segment 4, taps 0 and 1, half the
 units on each tap) with the decoder's outputs held and the extracted array, and integrates the
-output noise from 1 Hz to the closed-loop bandwidth (``signoff sim signoff/pelta.toml noise
+output noise from 1 Hz to the bandwidth from VREF to VOUT (``signoff sim signoff/pelta.toml noise
 --corner C --samples 0``). The figures are estimates from .noise. The flicker noise of the
 buffer's folding current sources (the top mirror xsl and xsr and the sinks xml and xmr) is the
 largest share below 10 kHz and dominates the integral.
@@ -1508,7 +1508,7 @@ largest share below 10 kHz and dominates the integral.
    :header-rows: 1
 
    * - Corner
-     - Bandwidth (MHz)
+     - Bandwidth from VREF to VOUT (MHz)
      - Noise, 1 Hz to bandwidth (uV rms)
      - Noise (LSB rms)
      - Density at 10 kHz (nV/rtHz)

@@ -290,7 +290,8 @@ The table below gives each finding with its severity, the fix and the test or ru
 2. Findings without a failing row
 =================================
 
-Three further findings of the same review need no circuit change of their own.
+Four further findings need no circuit change of their own; the last comes from a review of the
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +317,8 @@ Three further findings of the same review need no circuit change of their own.
      - Coverage
      - Rows on each.
      - Rows fold_slew_current, sat_margin and model_raw_gap.
+   * - The datasheet called the VREF-to-VOUT bandwidth closed-loop, left gain and offset out of
+       trim_drift's name, and gave no input timing.
+     - Moderate
+     - Wording of the noise table, the drift row and section 10.
+     - Datasheet, sections 6, 7 and 10.

@@ -15,7 +15,7 @@ conductors and put the fixed unit on the other side. a_0 is zero and a_16
 would be one with ideal units.
 
 The output noise is the integral of the .noise spectrum of the macro at
-VOUT from F_LOW to its closed-loop bandwidth.
+VOUT from F_LOW to the bandwidth from VREF to VOUT.
 """
 
 import bisect
@@ -143,5 +143,5 @@ def bandwidth(frequency, magnitude):
 
 
 def noise_lsb(frequency, density, closed_loop_hz):
-    """Output noise from F_LOW to the closed-loop bandwidth, in LSB rms."""
+    """Output noise from F_LOW to the bandwidth from VREF to VOUT, in LSB rms."""
     return integrate(frequency, density, F_LOW, closed_loop_hz) / LSB

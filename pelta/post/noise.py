@@ -4,7 +4,7 @@
 """Reads the .noise run that benches/noise.sp writes: the spectrum at VOUT,
 the same referred to VREF, and each device's share. The response from VREF
 to VOUT is their ratio. The output noise is an estimate from .noise,
-integrated from 1 Hz to the closed-loop bandwidth.
+integrated from 1 Hz to the bandwidth from VREF to VOUT.
 """
 
 import math
