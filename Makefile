@@ -77,7 +77,10 @@ $(BUILD)/gates/pelta_decoder.spice: $(BUILD)/gates/pelta_decoder.json pelta/gate
 # log is searched as well as the exit code checked.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The kit's deck passes an N+ active shape with any part near a substrate
+# tie; tools/latchup.py holds every part of it to the 20 um of rule LU.b.
 layout: $(BUILD)/layout/pelta_array.gds
+	$(PYTHON) tools/latchup.py $<
 
 # The placement and routing tables are committed; this writes them again
 # from the schematic, and tests/test_array_tables.py compares the two.

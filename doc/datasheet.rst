@@ -336,7 +336,10 @@ node to AVSS (design notes, 1.39 and 1.40). The AVDD current is that of the ampl
 (design notes, 1.42), with the release sensing of the power block.
 
 The drawn array has zero DRC errors in the kit's deck and matches its schematic in LVS. It is
-233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance.
+233 um by 180.8 um (42122 um2) with 2.38 pF of extracted wiring capacitance. Every part of its N+
+active lies within 11.18 um of a substrate tie, against the 20 um of the kit's latch-up rule LU.b,
+as ``make layout`` measures it on the drawn layout (tools/latchup.py); the kit's deck judges that
+rule by whole shapes only.
 
 
 7. Figures after trim

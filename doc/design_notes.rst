@@ -990,6 +990,20 @@ its logic floats. A 100 TOhm shunt did not help there, since the singular node w
 internal one.
 
 
+1.49 Substrate ties of the MSB NMOS
+-----------------------------------
+
+The MSB switches' NMOS are 20 um tall (2 fingers of 20 um), and with the switch row's substrate
+strap only below them their upper 1.5 um lay up to 21.5 um from a tie, against the 20 um of the
+kit's latch-up rule LU.b for every part of N+ active. The kit's KLayout deck passed them, since it
+keeps a shape with any part within reach. A second substrate strap now runs the length of the row
+between the NMOS and the n-wells (0.86 um above the NMOS active, 0.55 um below the wells), joined
+to the lower strap in metal 1 at both ends of the row. ``make layout`` measures every part of N+
+active against its nearest tie (tools/latchup.py): 11.18 um at most on the drawn array, where the
+layout without the second strap reads 21.50 um at 16 places. DRC and LVS of the array pass with
+it, and its extracted wiring capacitance stays 2.38 pF.
+
+
 2. Recorded runs
 ================
 

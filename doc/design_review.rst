@@ -290,8 +290,8 @@ The table below gives each finding with its severity, the fix and the test or ru
 2. Findings without a failing row
 =================================
 
-Four further findings need no circuit change of their own; the last comes from a review of the
-datasheet.
+Five further findings need no circuit change of their own; the fourth comes from a review of the
+datasheet and the last from a latch-up check of the drawn array.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,8 @@ datasheet.
      - Moderate
      - Wording of the noise table, the drift row and section 10.
      - Datasheet, sections 6, 7 and 10.
+   * - The upper 1.5 um of the 20 um MSB NMOS lay up to 21.5 um from a substrate tie, against the
+       20 um of the kit's rule LU.b, which the kit's deck judges by whole shapes.
+     - Serious
+     - A second substrate strap between the NMOS and the n-wells of the switch row.
+     - ``make layout`` (tools/latchup.py, every part of N+ active) and its unit tests.

@@ -18,9 +18,13 @@ set rows        3
 
 # switch row: y of the NMOS and PMOS channel bottoms, straps and wells. The
 # MSB switches' PMOS and the tap switches' sit in two n-wells, both on VW.
+# Substrate straps run below the NMOS and between the NMOS and the n-wells:
+# the MSB NMOS are 20 um tall, and the kit's latch-up rule LU.b wants a
+# substrate tie within 20 um of every part of N+ active.
 set tap_width   2.32
 set msb_width   4.66
 set ptap_y      {1.0 1.6}
+set ptap_top_y  {23.95 24.55}
 set nmos_base   3.0
 set pmos_base   27.5
 set ntap_y      {{25.6 26.2} {58.5 59.1}}
@@ -207,6 +211,11 @@ proc strap {diffusion contact x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 strap psd psc $row_start [lindex $ptap_y 0] [expr {$row_end + 0.5}] [lindex $ptap_y 1]
+strap psd psc $row_start [lindex $ptap_top_y 0] [expr {$row_end + 0.5}] [lindex $ptap_top_y 1]
+# the upper strap drops onto the lower one in m1 at both ends of the row,
+# outside the switches' wires
+rect m1 $row_start [lindex $ptap_y 1] [expr {$row_start + 0.3}] [lindex $ptap_top_y 0]
+rect m1 $row_end [lindex $ptap_y 1] [expr {$row_end + 0.5}] [lindex $ptap_top_y 0]
 
 lassign $nwell_y well_low tap_well_high msb_well_high
 set msb_well_x [expr {$tap_end + 1.4}]

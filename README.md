@@ -84,7 +84,7 @@ Two commands set up and check a fresh clone on a machine with the chip tools and
 kit under `PDK_ROOT`:
 
 ```
-make          # installs the Python packages and the project, builds the decoder image, its table, its gates and the array layout
+make          # installs the Python packages and the project, builds the decoder image, its table, its gates and the array layout, and measures the layout's latch-up reach
 make test     # runs the unit tests of the project's own measurements, the model and the trim
 ```
 
@@ -111,9 +111,11 @@ The project needs the `signoff` command, which is installed on the machine and t
 It runs the benches of `signoff/pelta.toml` at each corner and over mismatch samples, and judges
 every figure against the specification's locked rows in `signoff/pelta.limits.toml` and the
 project's own rows. `signoff/pelta_array.toml` holds the drawn array's DRC, LVS, extraction and
-gap row. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met
-stand in `signoff/pending`, which CI prints, and while one of its rows stands there the verdict
-of the macro is SIGNOFF OPEN.
+gap row. The command's last line is the verdict, and only SIGNOFF PASS is signed off. Items that
+are not met stand in `signoff/pending`, which CI prints, and while one of its rows stands there the
+verdict of the macro is SIGNOFF OPEN. The kit's DRC deck judges latch-up rule LU.b by whole shapes,
+so `make layout` measures every part of the array's N+ active against it (tools/latchup.py) and
+fails when a part lies more than 20 um from a substrate tie.
 
 ## 4. Contents
 
@@ -128,5 +130,5 @@ The folders of the project are listed below.
 | pelta/ | the model of errors and noise, the production trim, the command benches (transfer, model, agreement, step, modes and supplies, glitch, decoder, flow), the decoder's gate netlist writer and the measurement code |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | unit tests, test cases and planted faults |
-| tools/ | the decoder's flow settings, the crossing configuration, the array's table generator, the scripts that draw the datasheet's plots and doc/pelta_array.png, the README's results table and the trim's spread summary |
+| tools/ | the decoder's flow settings, the crossing configuration, the array's table generator, the latch-up reach of the drawn array's N+ active, the scripts that draw the datasheet's plots and doc/pelta_array.png, the README's results table and the trim's spread summary |
 | doc/ | datasheet, design review, design notes, the model sweep's summary and the plots |
