@@ -69,8 +69,12 @@ $(BUILD)/gates/pelta_decoder.json: rtl/pelta_decoder.sv
 	@rm -f $@
 	yosys -q -l $(@D)/yosys.log -p "$(SYNTH); write_json $@" || { tail -20 $(@D)/yosys.log; exit 1; }
 
+# Each inner net of the gate netlist carries 2 fF: the routed decoder's nets
+# hold 1.7 fF at the median and 2.4 fF on average (the flow bench's SPEF),
+# and without a load the inner nodes hold device charge alone.
 $(BUILD)/gates/pelta_decoder.spice: $(BUILD)/gates/pelta_decoder.json pelta/gates.py
-	$(PYTHON) -m pelta.gates $< $(KIT_SPICE) $@ --top pelta_decoder --ports clk rst_n load code msb tap lsb lsbf
+	$(PYTHON) -m pelta.gates $< $(KIT_SPICE) $@ --top pelta_decoder --ports clk rst_n load code msb tap lsb lsbf \
+		--wire-load 2
 
 # ------------------------------------------------------------ drawn array
 # Magic reports an unknown layer or a failed command in its log only, so the
