@@ -327,7 +327,7 @@ block took part.
      - schematic
 
 The figures come from the clean-clone run of ``.ci/run`` on the state of the design notes' section
-1.47, which ended SIGNOFF OPEN on the macro (only row powerup_code0 of the pending list open) and
+1.50, which ended SIGNOFF OPEN on the macro (only row powerup_code0 of the pending list open) and
 SIGNOFF PASS on the drawn array: transfer gap 0.7031 LSB at tt, 0.7055 LSB at slow and 0.7019
 LSB at fast; the step settles in 2.64 us rising and 2.33 us falling at tt with 0.22 mV of
 overshoot. The sweeps of operating points hold the macro inputs at the decoder's levels through 2
@@ -509,7 +509,7 @@ The output noise is an estimate from .noise, since ngspice has no noise in trans
 bench runs .noise on the whole macro at raw code 0x408 with the extracted array and integrates the
 output noise from 1 Hz to the bandwidth from VREF to VOUT, without mismatch (bench noise of ``signoff
 run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
-section 1.47).
+section 1.50).
 
 .. list-table::
    :header-rows: 1
@@ -604,9 +604,9 @@ class-AB lines come up after the release.
 
 The figures below come from the modes, supplies, avddoff, release and step benches of ``signoff
 run signoff/pelta.toml`` in the clean-clone run of ``.ci/run`` on the state of the design notes'
-section 1.47, which run the top level pelta with its gate decoder (the step bench the decoder's
-RTL) and the extracted array at each corner without mismatch. The power-down case ramps every
-supply from AVSS in 1 us with the decoder in reset, loads raw code 1994 (about 1.9 V), whose output
+section 1.50, which run the top level pelta with its gate decoder (2 fF of estimated wire load on
+each inner net; the step bench runs the decoder's RTL) and the extracted array at each corner
+without mismatch. The power-down case ramps every supply from AVSS in 1 us with the decoder in reset, loads raw code 1994 (about 1.9 V), whose output
 has the longest slew from AVSS, sets PD high from 13 us to 17 us with the IBIAS sink running and
 reads the idle currents near the end of that time, when they still fall slowly as the bias lines
 settle at AVDD. The supply cases ramp AVDD, VREF and the sink up in 1 us with DVDD held at 0 V
@@ -664,8 +664,8 @@ and decode a code, 1 us apart.
    * - AVDD current during that ramp, peak and charge
      - reported
      - 369 uA, 27.9 pC
-     - 558 uA, 27.2 pC
-     - 224 uA, 28.8 pC
+     - 557 uA, 27.2 pC
+     - 223 uA, 28.8 pC
      - extracted
    * - VOUT above the loaded code's level, every supply ramped in 10 us (ramp_above)
      - 5 mV max
@@ -695,7 +695,7 @@ and decode a code, 1 us apart.
      - 1 max
      - 0.126
      - 0.135
-     - 0.113
+     - 0.114
      - extracted
    * - String switches closed with DVDD absent, ramps included (supplies_closed)
      - 0
@@ -764,7 +764,7 @@ ISB steps (design notes, 1.41). The clock ran at 4 MHz, only at the edges that t
 code, and each code was held for 1 us. The excursion is the largest distance of VOUT outside the
 band between its settled levels before and after the step, and the glitch area is that distance
 integrated over the step. The figures come from the sign-off run of the glitch bench in the
-clean-clone run of ``.ci/run`` on the state of the design notes' section 1.47, without mismatch.
+clean-clone run of ``.ci/run`` on the state of the design notes' section 1.50, without mismatch.
 Each figure is the worst of the steps run at that corner.
 
 .. list-table::
@@ -785,15 +785,15 @@ Each figure is the worst of the steps run at that corner.
      - extracted
    * - Glitch area at VOUT, same steps (glitch_isb_area)
      - 1 nV s max
-     - 0.056 nV s
+     - 0.057 nV s
      - 0.064 nV s
      - 0.054 nV s
      - extracted
    * - Excursion at VOUT, steps that change the LSB code alone (glitch_lsb_excursion)
      - 5 mV max
-     - 0.68 mV
      - 0.67 mV
-     - 0.79 mV
+     - 0.67 mV
+     - 0.78 mV
      - extracted
    * - Glitch area at VOUT, same steps (glitch_lsb_area)
      - 1 nV s max
@@ -803,7 +803,7 @@ Each figure is the worst of the steps run at that corner.
      - extracted
    * - Excursion at VOUT, steps across a segment
      - reported
-     - 53.8 mV
+     - 53.6 mV
      - 54.4 mV
      - 53.4 mV
      - extracted
@@ -815,7 +815,7 @@ Each figure is the worst of the steps run at that corner.
      - extracted
    * - VREF pin excursion behind 100 Ohm, steps across a segment (glitch_vref)
      - 5 mV max
-     - 0.69 mV
+     - 0.68 mV
      - 0.53 mV
      - 0.90 mV
      - extracted

@@ -1003,6 +1003,27 @@ active against its nearest tie (tools/latchup.py): 11.18 um at most on the drawn
 layout without the second strap reads 21.50 um at 16 places. DRC and LVS of the array pass with
 it, and its extracted wiring capacitance stays 2.38 pF.
 
+1.50 Decoder nodes through the DVDD ramp
+----------------------------------------
+
+The first clean-clone run with the second strap of 1.49 failed the supplies bench at slow: its
+case with AVDD first stopped with "Timestep too small" at an inner node of the gate decoder (an
+inverter after a code register) as DVDD came up through about 0.52 V, where the run had converged
+before. The strap changes only the array's wiring capacitance, so the case had converged by a
+narrow margin. The decoder's inner nets held device charge alone, as the shifter's nodes did in
+1.33. The gate netlist now gives each of its 71 inner nets an estimated wire load of 2 fF
+(pelta/gates.py with ``--wire-load``), near the routed decoder's nets: 1.7 fF at the median and
+2.4 fF on average over its 174 nets in the SPEF of the flow bench of the run below. The ports keep
+the loads of the top level.
+
+The clean-clone run of ``.ci/run`` on the state of this section (HOME unset) took 16 minutes 29 s
+and 115 CPU-minutes (115.0 user, 1.1 system). It ended SIGNOFF OPEN on the macro, with 49 of 50
+rows met and only row powerup_code0 of the pending list open, and 5 of 5 planted faults caught;
+SIGNOFF PASS on the drawn array; and 619 unit tests passed. Of the datasheet's figures, which
+came from the run of 1.47, eight moved, each in its last digit shown: five of the glitch bench at
+tt and fast, the VREF current ratio with DVDD absent at fast and the AVDD peak of the power-up at
+slow and fast. The datasheet now gives this run's figures.
+
 
 2. Recorded runs
 ================

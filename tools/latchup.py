@@ -5,10 +5,10 @@
 """Usage: latchup.py GDS [--top CELL]
 
 The kit's latch-up rule LU.b: the space from any part of N+ active outside an
-n-well to a substrate tie is at most 20 um. The kit's KLayout deck
-(7_2_latchup.drc) keeps an N+ active shape that has any part within reach, so
-a tall device with a tie at one end passes it; this script measures every
-part. `make layout` runs it on the drawn array.
+n-well to a substrate tie is at most 20 um. The kit's KLayout deck keeps an
+N+ active shape that has any part within reach, so a tall device with a tie
+at one end passes it; this script measures every part. `make layout` runs it
+on the drawn array.
 
 It prints the largest distance from a part of N+ active to its nearest tie
 and each part beyond 20 um, by the centre of its box in um. Exit 0 when every

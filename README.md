@@ -66,7 +66,7 @@ made by `make results` (tools/results_table.py) from the sign-off report, which
 <!-- results table: end -->
 
 The table above was made from the report of the clean-clone run of `.ci/run` that the design
-notes give in 1.47. The row powerup_code0 of the project's own, which that verdict leaves open, is
+notes give in 1.50. The row powerup_code0 of the project's own, which that verdict leaves open, is
 out of reach by analysis and three recorded attempts (design notes, 1.45).
 
 ## 1. Results
@@ -97,8 +97,8 @@ report of the last whole sign-off run),
 (the model over 100 mismatch samples at each corner, about 30 minutes with `SWEEP_JOBS=4`) and
 `make tables` (the placement and routing tables of the drawn array, from their generator).
 `.ci/run` does the set-up, the sign-off and the tests on a clean clone and prints the open items.
-It took 26 to 27 minutes on 8 cores (191 to 198 CPU-minutes) in its last clean-clone runs, within
-the 28 minutes CI is given; the design notes (1.47) give each bench's budget.
+It took 16.5 minutes on 8 cores (115 CPU-minutes) in its last clean-clone run (design notes,
+1.50), within the 28 minutes CI is given; the design notes (1.47) give each bench's budget.
 
 The production trim is installed by `make` as the command `pelta-trim`, which works from any
 folder: `pelta-trim TRANSFER.csv MAP.hex` reads a tester's transfer of all 2048 raw codes and
